@@ -1,0 +1,51 @@
+# ribtx4 build, tests and sign-off
+
+BUILD := build
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/tx_datapath.sv rtl/tx_datapath_cosim.sv
+
+.PHONY: all programs rtl test signoff check lane plots channel-plot clean
+
+all: programs rtl
+
+# C++ programs and tests
+programs:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+# Data path for co-simulation
+rtl: $(BUILD)/rtl/tx_datapath.vvp
+
+$(BUILD)/rtl/tx_datapath.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s tx_datapath_cosim $(RTL)
+
+test: all
+	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+# Sign-off of every configuration
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+check: test signoff
+
+# Lane at the typical corner, with its plots
+lane: all
+	signoff sim -j 1 --out $(BUILD)/lane signoff/ribtx4.toml lane --corner tt
+	$(MAKE) plots LANE_DIR=$$(dirname $$(ls $(BUILD)/lane/spec/lane/*/eye.dat | head -n 1))
+
+LANE_DIR ?= $(BUILD)/lane
+plots:
+	gnuplot -e "data='$(LANE_DIR)/eye.dat'; out='doc/eye_tt.png'" doc/plots/eye.gp
+
+# Channel loss, from the channel test's .ac run
+channel-plot: programs
+	$(BUILD)/bin/test_channel
+	gnuplot -e "data='$(BUILD)/channel/loss.dat'; out='doc/channel_loss.png'" channel/loss.gp
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,170 @@
+// Transistor lane run
+#include "lane/lane.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+
+#include "measure/measure.hpp"
+#include "measure/waveform.hpp"
+
+namespace ribtx4 {
+
+namespace {
+
+constexpr double stop_s = 100e-9;
+constexpr double analysis_start_s = 10e-9;
+constexpr int max_latency_bits = 80;
+constexpr double clock_start_s = 1e-9;
+constexpr int phases_per_ui = 50;
+
+const std::vector<double>& current_of(const RawPlot& plot, const std::string& source)
+{
+    if (plot.has("i(" + source + ")"))
+        return plot.vector("i(" + source + ")");
+    return plot.vector(source + "#branch");
+}
+
+// Linear interpolation on increasing time
+double interpolate(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    const auto after = std::lower_bound(time.begin(), time.end(), t);
+    if (after == time.begin())
+        return value.front();
+    if (after == time.end())
+        return value.back();
+    const std::size_t index = after - time.begin();
+    const double share = (t - time[index - 1]) / (time[index] - time[index - 1]);
+    return value[index - 1] + share * (value[index] - value[index - 1]);
+}
+
+// Levels sliced at the mid-points of the trained static levels
+int slice(double volts, const std::array<double, 4>& levels)
+{
+    int level = 0;
+    for (int boundary = 0; boundary < 3; ++boundary)
+        if (volts > (levels[boundary] + levels[boundary + 1]) / 2)
+            level = boundary + 1;
+    return level;
+}
+
+std::vector<int> bits_of(const std::vector<int>& levels)
+{
+    std::vector<int> bits;
+    bits.reserve(2 * levels.size());
+    for (int level : levels) {
+        const auto gray = level_to_gray(level);
+        bits.push_back(gray[0]);
+        bits.push_back(gray[1]);
+    }
+    return bits;
+}
+
+}  // namespace
+
+LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& codes,
+                     const std::array<double, 4>& far_levels)
+{
+    LaneFigures figures;
+    std::cout << "lane: transient of " << stop_s * 1e9 << " ns at codes " << codes.msb << " and " << codes.lsb << "\n";
+
+    // The co-simulation finds the compiled data path by a lower-case name in the run folder
+    const std::filesystem::path compiled = std::filesystem::path(corner.root) / "build/rtl/tx_datapath.vvp";
+    if (!std::filesystem::exists(compiled))
+        throw std::runtime_error("the compiled data path " + compiled.string() + " is missing; run make rtl");
+    const std::filesystem::path link = std::filesystem::path(corner.folder) / "tx_datapath.vvp";
+    std::filesystem::remove(link);
+    std::filesystem::create_symlink(compiled, link);
+
+    const double cpu_before = simulator.cpu_seconds();
+    simulator.run("lane", lane_deck(corner, codes, stop_s), true);
+    const double bits_simulated = 2 * stop_s / unit_interval_s;
+    figures.cpu_seconds_per_bit = (simulator.cpu_seconds() - cpu_before) / bits_simulated;
+
+    std::cout << "lane: reading the waveforms\n";
+    const auto plots = read_raw(simulator.raw_path("lane"));
+    if (plots.empty())
+        throw std::runtime_error("the lane's raw file holds no plot");
+    const RawPlot& plot = plots.back();
+    const auto& time = plot.vector("time");
+    const auto& far_positive = plot.vector("v(farp)");
+    const auto& far_negative = plot.vector("v(farn)");
+    std::vector<double> far(time.size());
+    for (std::size_t point = 0; point < time.size(); ++point)
+        far[point] = far_positive[point] - far_negative[point];
+
+    // Analysis window on the clocks' UI grid, opening before the first PRBS symbol arrives
+    const double ui = unit_interval_s;
+    const double opening = clock_start_s + ui * std::ceil((analysis_start_s - clock_start_s) / ui);
+    const int received_symbols = static_cast<int>(std::floor((time.back() - ui - opening) / ui));
+    if (received_symbols <= max_latency_bits)
+        throw std::runtime_error("the lane's transient ended before its analysis window");
+
+    // Sampling phase with the fewest bit errors, as a receiver would choose it
+    BitCheck best;
+    best.errors = -1;
+    for (int phase = 0; phase < phases_per_ui; ++phase) {
+        std::vector<int> levels(received_symbols);
+        for (int symbol = 0; symbol < received_symbols; ++symbol)
+            levels[symbol] = slice(interpolate(time, far, opening + (symbol + (phase + 0.5) / phases_per_ui) * ui), far_levels);
+        const BitCheck check = check_prbs7(bits_of(levels), 0x7f, max_latency_bits);
+        if (best.errors < 0 || check.errors < best.errors) {
+            best = check;
+            figures.sampling_phase_ui = (phase + 0.5) / phases_per_ui;
+        }
+    }
+    figures.bit_errors = best.errors;
+    figures.bits_compared = best.compared;
+    std::cout << "lane: " << best.compared << " bits checked after a latency of " << best.lag << " bits, "
+              << best.errors << " in error, sampled at " << figures.sampling_phase_ui << " UI\n";
+
+    // Symbols sent, from the first whole PRBS symbol in the window on
+    const int skipped = (best.lag + 1) / 2;
+    const double first = opening + skipped * ui;
+    const int symbols = received_symbols - skipped;
+    Prbs7 generator(0x7f);
+    std::vector<int> sent_bits(2 * received_symbols + 2);
+    for (auto& bit : sent_bits)
+        bit = generator.next();
+    std::vector<int> sent(symbols);
+    for (int symbol = 0; symbol < symbols; ++symbol) {
+        const int bit = 2 * (skipped + symbol) - best.lag;
+        sent[symbol] = gray_to_level(sent_bits[bit], sent_bits[bit + 1]);
+    }
+
+    // Eye at the far end, by the known symbols
+    const EyeResult eye = measure_eye(time, far, first, ui, sent);
+    figures.eye_height_mv = 1e3 * eye.height_v_min;
+    figures.eye_width_ui = eye.width_ui_min;
+
+    // Near-end common mode per symbol
+    const auto common = symbol_averaged_common_mode(time, plot.vector("v(padp)"), plot.vector("v(padn)"), first, ui, symbols);
+    figures.vcm_min_v = *std::min_element(common.begin(), common.end());
+    figures.vcm_max_v = *std::max_element(common.begin(), common.end());
+
+    // Supply energy of serializer, predrivers and output stage; ngspice's source current flows into its + terminal
+    const double stop = first + symbols * ui;
+    std::vector<double> serializer(current_of(plot, "vser")), driver(current_of(plot, "vdrv"));
+    for (auto& current : serializer)
+        current = -current;
+    for (auto& current : driver)
+        current = -current;
+    figures.energy_pj_per_bit = energy_pj_per_bit(time, serializer, corner.vdd, first, stop, 2.0 * symbols) +
+                                energy_pj_per_bit(time, driver, corner.vdd, first, stop, 2.0 * symbols);
+
+    // Folded far-end waveform for the eye plot, two UI wide
+    std::ofstream eye_data(corner.folder + "/eye.dat");
+    eye_data << "# phase_ui far_end_mv\n";
+    for (std::size_t point = 0; point < time.size(); ++point) {
+        if (time[point] < first || time[point] > stop)
+            continue;
+        const double phase = std::fmod(time[point] - first + (0.5 - figures.sampling_phase_ui) * ui + 2 * ui, 2 * ui) / ui;
+        eye_data << phase << " " << 1e3 * far[point] << "\n";
+    }
+    return figures;
+}
+
+}  // namespace ribtx4

@@ -1,0 +1,28 @@
+// Transistor lane run
+#pragma once
+
+#include <array>
+
+#include "lane/fixture.hpp"
+#include "lane/spice.hpp"
+
+namespace ribtx4 {
+
+struct LaneFigures {
+    long bit_errors = 0;
+    long bits_compared = 0;
+    double eye_height_mv = 0;
+    double eye_width_ui = 0;
+    double vcm_min_v = 0;
+    double vcm_max_v = 0;
+    double energy_pj_per_bit = 0;
+    double cpu_seconds_per_bit = 0;
+    double sampling_phase_ui = 0;
+};
+
+// Runs the lane at the trained codes. far_levels are the trained static
+// far-end levels, which set the slicer's thresholds.
+LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& codes,
+                     const std::array<double, 4>& far_levels);
+
+}  // namespace ribtx4
