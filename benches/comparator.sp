@@ -80,7 +80,7 @@ let off = 0
 set threshold = "$&half"
 
 * Three decisions a run, read at the end of the last
-let step = 100p
+let step = 25p
 let settle = 13.9n
 
 * Untrimmed offset around the inner tap

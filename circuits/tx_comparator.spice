@@ -113,7 +113,7 @@ xtrim_p3 trim_p rc trim3_on trim3_off vss tx_comparator_trim_unit weight=8
 xtrim_p2 trim_p rc trim2_on trim2_off vss tx_comparator_trim_unit weight=4
 xtrim_p1 trim_p rc trim1_on trim1_off vss tx_comparator_trim_unit weight=2
 xtrim_p0 trim_p rc trim0_on trim0_off vss tx_comparator_trim_unit weight=1
-xtrim_half trim_p rc fixed_on fixed_off vss tx_comparator_trim_unit weight=1 length=20
+xtrim_half trim_p rc fixed_on fixed_off vss tx_comparator_trim_unit weight=1 length=13
 xsteer_p trim_p clkb drain_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the trim to the drain while evaluating, PMOS to pass near vdd
 xpark_p trim_p clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the trim from vdd in reset
 
@@ -123,7 +123,7 @@ xtrim_n3 trim_n rc vss vdd vss tx_comparator_trim_unit weight=8
 xtrim_n2 trim_n rc vss vdd vss tx_comparator_trim_unit weight=4
 xtrim_n1 trim_n rc vss vdd vss tx_comparator_trim_unit weight=2
 xtrim_n0 trim_n rc vss vdd vss tx_comparator_trim_unit weight=1
-xtrim_half_dummy trim_n rc vss vdd vss tx_comparator_trim_unit weight=1 length=20
+xtrim_half_dummy trim_n rc vss vdd vss tx_comparator_trim_unit weight=1 length=13
 xsteer_n trim_n clkb drain_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsteer_p
 xpark_n trim_n clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpark_p
 
@@ -151,7 +151,7 @@ cwire_out out vss 5f
 .ends tx_comparator
 
 * Trim segment, weight unit devices and their gate switches
-.subckt tx_comparator_trim_unit drain bias on off vss weight=1 length=10
+.subckt tx_comparator_trim_unit drain bias on off vss weight=1 length=6.5
 xdevice drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w={0.42*weight} l={length} nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ 0.1 W/L a unit for 1.2 mV a code
 xpass gate on bias vss sky130_fd_pr__nfet_01v8_lvt w={0.84*weight} l=0.15 nf={weight} ad={0.2436*weight} as={0.2436*weight} pd={2*(0.84*weight+0.29)} ps={2*(0.84*weight+0.29)} $ scaled with the unit, so every gate recovers from the drain's kick within 0.3 ns
 xclamp gate off vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ scaled with the unit

@@ -17,6 +17,7 @@
 #include <vector>
 
 #include "measure/waveform.hpp"
+#include "support/scratch.hpp"
 
 namespace {
 
@@ -39,29 +40,8 @@ const double rms_tolerance = 0.02;
 const double compare_window = 5e-9;
 const double compare_step = 1e-12;
 
-// Scratch folder for the ngspice runs, removed at exit
-class ScratchFolder {
-public:
-    ScratchFolder() {
-        std::string pattern = (fs::temp_directory_path() / "ribtx4_channel_XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr) {
-            throw std::runtime_error("cannot make a scratch folder");
-        }
-        path_ = pattern;
-        std::ofstream init(path_ / ".spiceinit");
-        init << "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
-    }
-    ~ScratchFolder() {
-        std::error_code error;
-        fs::remove_all(path_, error);
-    }
-    const fs::path& path() const { return path_; }
-private:
-    fs::path path_;
-};
-
-const ScratchFolder& scratch() {
-    static ScratchFolder folder;
+const ribtx4::testing::ScratchFolder& scratch() {
+    static ribtx4::testing::ScratchFolder folder("ribtx4_channel");
     return folder;
 }
 
@@ -72,10 +52,7 @@ ribtx4::RawPlot run_deck(const std::string& deck, const std::string& name) {
     const fs::path log = scratch().path() / (name + ".log");
     std::cout << "channel: running " << deck << " in " << scratch().path().string() << std::endl;
 
-    const std::string command = "cd '" + scratch().path().string() + "' && ngspice -b -r '" +
-                                raw.string() + "' '" + deck_path.string() + "' > '" +
-                                log.string() + "' 2>&1";
-    const int status = std::system(command.c_str());
+    const int status = ribtx4::testing::run_ngspice(scratch(), deck_path, raw, name + ".log");
     if (status != 0) {
         std::ifstream text(log);
         std::cout << text.rdbuf() << std::endl;

@@ -1,8 +1,6 @@
 // Data path co-simulation test
 #include <catch2/catch_test_macros.hpp>
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -14,6 +12,7 @@
 
 #include "measure/measure.hpp"
 #include "measure/waveform.hpp"
+#include "support/scratch.hpp"
 
 namespace fs = std::filesystem;
 
@@ -53,16 +52,12 @@ TEST_CASE("co-simulated data path sends PRBS7 as Gray symbols, bit k in UI k", "
     REQUIRE(fs::exists(vvp));
 
     // Run folder with the .vvp under the name the deck gives
-    const fs::path run = fs::temp_directory_path() / ("ribtx4_datapath_" + std::to_string(getpid()));
-    fs::remove_all(run);
-    fs::create_directories(run);
+    const ribtx4::testing::ScratchFolder scratch("ribtx4_datapath");
+    const fs::path& run = scratch.path();
     fs::create_symlink(vvp, run / "tx_datapath.vvp");
-    std::ofstream(run / ".spiceinit") << "set num_threads=1\n";
 
     std::cout << "datapath: running ngspice on " << deck.string() << " in " << run.string() << std::endl;
-    const std::string command = "cd '" + run.string() + "' && ngspice -b '" + deck.string() +
-                                "' > ngspice.log 2>&1";
-    const int status = std::system(command.c_str());
+    const int status = ribtx4::testing::run_ngspice(scratch, deck, "", "ngspice.log");
     INFO("ngspice log " << (run / "ngspice.log").string());
     REQUIRE(status == 0);
 
@@ -151,8 +146,4 @@ TEST_CASE("co-simulated data path sends PRBS7 as Gray symbols, bit k in UI k", "
     // The first cycle after release carries the first PRBS7 bits
     CHECK(best_lag == 0);
     CHECK(best_errors == 0);
-
-    // Keep the run folder of a failing run for inspection
-    if (late_or_early == 0 && best_lag == 0 && best_errors == 0)
-        fs::remove_all(run);
 }

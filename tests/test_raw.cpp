@@ -1,6 +1,7 @@
 // Raw-file reader tests
 #include "measure/measure.hpp"
 #include "measure/waveform.hpp"
+#include "support/scratch.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -26,36 +27,13 @@ constexpr double resistance = 1e3;
 constexpr double capacitance = 1e-9;
 constexpr double tau = resistance * capacitance;
 
-// Scratch folder removed when the test ends
-class ScratchFolder {
-public:
-    ScratchFolder() {
-        std::string pattern = (fs::temp_directory_path() / "ribtx4_raw_XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr) {
-            throw std::runtime_error("cannot make a scratch folder");
-        }
-        path_ = pattern;
-        std::ofstream(path_ / ".spiceinit") << "set num_threads=1\nset ngbehavior=hsa\n";
-    }
-    ~ScratchFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
 // Run the RC deck in ngspice and return the raw file
-fs::path run_deck(const ScratchFolder& scratch, bool ascii) {
+fs::path run_deck(const testing::ScratchFolder& scratch, bool ascii) {
     const fs::path deck = fs::path(RIBTX4_ROOT) / "tests" / "cases" / "raw_rc.sp";
     const fs::path raw = scratch.path() / (ascii ? "rc_ascii.raw" : "rc_binary.raw");
-    const std::string command = "cd '" + scratch.path().string() + "' && " +
-                                (ascii ? "SPICE_ASCIIRAWFILE=1 " : "SPICE_ASCIIRAWFILE=0 ") +
-                                "ngspice -b -r '" + raw.string() + "' '" + deck.string() + "' > ngspice.log 2>&1";
     std::cout << "raw: running ngspice, " << (ascii ? "ASCII" : "binary") << " output" << std::endl;
-    const int status = std::system(command.c_str());
+    const int status = testing::run_ngspice(scratch, deck, raw, "ngspice.log",
+                                            ascii ? "SPICE_ASCIIRAWFILE=1" : "SPICE_ASCIIRAWFILE=0");
     REQUIRE(status == 0);
     REQUIRE(fs::exists(raw));
     return raw;
@@ -149,13 +127,13 @@ std::string replace_first(std::string text, const std::string& from, const std::
 }  // namespace
 
 TEST_CASE("measure raw: binary raw file of an RC step and AC sweep", "[raw]") {
-    ScratchFolder scratch;
+    testing::ScratchFolder scratch("ribtx4_raw");
     const auto plots = read_raw(run_deck(scratch, false).string());
     check_rc(plots);
 }
 
 TEST_CASE("measure raw: ASCII raw file matches the binary one", "[raw]") {
-    ScratchFolder scratch;
+    testing::ScratchFolder scratch("ribtx4_raw");
     const auto binary = read_raw(run_deck(scratch, false).string());
     const auto ascii = read_raw(run_deck(scratch, true).string());
     REQUIRE(read_bytes(scratch.path() / "rc_ascii.raw").find("Values:") != std::string::npos);
@@ -185,7 +163,7 @@ TEST_CASE("measure raw: ASCII raw file matches the binary one", "[raw]") {
 }
 
 TEST_CASE("measure raw: supply energy from an RC charge", "[raw]") {
-    ScratchFolder scratch;
+    testing::ScratchFolder scratch("ribtx4_raw");
     const auto plots = read_raw(run_deck(scratch, false).string());
     const auto& transient = find_plot(plots, "Transient Analysis");
     const auto& time = transient.vector("time");
@@ -211,7 +189,7 @@ TEST_CASE("measure raw: supply energy from an RC charge", "[raw]") {
 }
 
 TEST_CASE("measure raw: truncated and garbled raw files throw", "[raw]") {
-    ScratchFolder scratch;
+    testing::ScratchFolder scratch("ribtx4_raw");
     const auto binary_path = run_deck(scratch, false);
     const auto ascii_path = run_deck(scratch, true);
     const std::string binary = read_bytes(binary_path);
@@ -256,7 +234,7 @@ TEST_CASE("measure raw: truncated and garbled raw files throw", "[raw]") {
 }
 
 TEST_CASE("measure raw: plot lookup by name and kind", "[raw]") {
-    ScratchFolder scratch;
+    testing::ScratchFolder scratch("ribtx4_raw");
     const auto plots = read_raw(run_deck(scratch, false).string());
     const auto& transient = find_plot(plots, "Transient Analysis");
     const auto& ac = find_plot(plots, "AC Analysis");

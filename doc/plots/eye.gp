@@ -1,7 +1,9 @@
 # Far-end eye plot
-# Takes the variables data (phase in UI, far-end differential voltage in mV) and out.
+# Takes the variables data (phase in UI, far-end differential voltage in mV), out and label.
+if (!exists("label")) label = ""
 set terminal pngcairo size 640,400 font ",10"
 set output out
+set title label
 set xlabel "Phase (UI)"
 set ylabel "Far-end differential voltage (mV)"
 set xrange [0:2]

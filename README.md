@@ -25,3 +25,45 @@ You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models,
 | `make lane` | trains the lane at the typical corner, runs the transistor lane with PRBS7 through the channel, prints its figures and writes `doc/eye_tt.png` |
 | `make check` | builds everything, runs the C++ tests, then `signoff run` on each configuration in `signoff/` (CI runs this) |
 
+The C++ tests need ngspice on the path: they simulate small decks of their own (an RC for the raw-file reader, the channel's .ac and pulse runs, and the co-simulated data path). CI (`.ci/run`) installs the Debian packages, checks that the other tools are present, runs `make check` and prints `signoff/pending`.
+
+## How the lane is run
+
+The bench `lane` is one C++ program (`build/bin/ribtx4 lane`) that signoff runs at each corner with the corner's models and the cells' netlists. It first trains the output stage on transistors, then simulates the whole lane for 100 ns.
+
+Training is a polarity-swapped search. Each decision clocks the transistor comparator twice on a held symbol, first with swap low and then with swap high, and reads the second inverted, so that the comparator's own offset cancels in the pair. The search first calibrates the comparator's offset with its inputs shorted (five bits of successive approximation), then finds one common code for both tails against the outer taps, then the LSB code against the inner taps, and finally moves each code by one against its own level until it has reversed twice, for at most three passes. Outer and inner levels are each judged on the positive level and on the negative one with neg set. These codes come from the program's own search and not yet from the logic running on the model, which is not built.
+
+The lane deck then runs PRBS7 from the co-simulated data path (Icarus through d_cosim, outputs delayed by 0.45 ns at ff, 0.8 ns at tt and 1.4 ns at ss after CK250 rises, then 100 ps edges through 1 kΩ) into the latch muxes, 4:1 muxes, predrivers and output stage, with the comparator and ladder loading the pads, 200 fF at each pad, the channel and a floating 100 Ω far end. The program slices the far-end differential voltage at the mid-points of the trained static levels, picks the sampling phase with the fewest errors, and checks the bits against PRBS7.
+
+| Figure | Definition |
+|---|---|
+| bit_errors, bits_compared | bits that differ from PRBS7 after the found latency, and the bits compared |
+| eye_height_mv, eye_width_ui | smallest of the three far-end eyes at the best phase, by the known symbols, and the phase range around it where that eye stays open |
+| vcm_min_v, vcm_max_v | near-end common mode (padp + padn)/2 averaged over each symbol |
+| energy_pj_per_bit | supply energy of latch muxes, 4:1 muxes, clock buffers, predrivers and output stage over the analysis window, per bit |
+| far_swing_mvppd, rlm, rlm_untrimmed | bench train: far-end static levels at the trained codes and at code 16 |
+
+## Benches
+
+| Bench | Kind | What it runs |
+|---|---|---|
+| lane | command, every corner | training on transistors, then 100 ns of the transistor lane with PRBS7 through the channel |
+| train | command, every corner and 8 mismatch samples | training on transistors, then static levels at the trained codes and at code 16 |
+| wake | deck, every corner | output stage with predrivers, channel and far end: enable step, toggling data, loop gain of the CMFB |
+| comparator | deck, every corner and 16 mismatch samples | offset untrimmed, trim search, offset trimmed, decisions 2 mV either side of the four taps in both swap states |
+| serializer | deck, every corner | walking one through all 16 latch-mux inputs, loaded by predrivers and output stage |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the hierarchies tx_serializer and tx_lane |
+| channel/ | RLGC model of the flex channel and its check decks (a bench model, not IP) |
+| benches/ | signoff decks and the data-path co-simulation fixture |
+| rtl/ | tx_datapath (Gray map, PRBS7, gearbox) and its co-simulation wrapper |
+| src/ | the lane program (src/lane) and the measurement library (src/measure) |
+| tests/ | C++ tests, with inputs the project writes in tests/cases |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures, plots |
+
+What is not built yet, and every row that is not met, is listed in `signoff/pending`.
