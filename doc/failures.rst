@@ -4,6 +4,102 @@ Design failures
 Each entry is a failure met while the design was built, with its cause and
 the fix that stands in the sources now.
 
+Output stage
+------------
+
+PMOS switch too narrow at 500 um
+  pfet_01v8's threshold is about 1.0 V at ss_cold, so a 500 um switch carried
+  only 1.8 mA at 0.1 V. The MSB switch is now 600 um with its well tied to the
+  top node, and drops 0.13 V.
+
+Top switches with their wells at vdd
+  The body effect left a 300 um slice unable to carry 1.6 mA at ss_cold, with a
+  drop of 0.83 V. The switch wells are tied to the top node.
+
+Predriver skewed too far
+  With the P gates crossing at 0.03 V and the N gates at 1.75 V, the switches'
+  channel charge dumped into the top node, which dipped 287 mV. The skew is now
+  milder, with crossings near 0.7 V and 1.6 V.
+
+N gate chain skewed too little
+  With the N gates crossing at 1.23 V at ss_cold, both NMOS switches were nearly
+  off during a transition and the tail dipped 176 mV. The N chain's skew is
+  stronger.
+
+Top sources left the amplifier no range
+  pfet_01v8 top sources at L 0.15 needed their gate at 0.57 V at ss_cold, on the
+  amplifier's output floor, and the common mode took 124 ns to settle. The top
+  sources are now lvt at L 0.35 with matched lvt amplifier loads, which puts the
+  gate at 0.86 V.
+
+Common mode slew-limited by the Miller capacitor
+  With 5 pF and 116 uA the common mode rose only about 23 mV/ns. The capacitor
+  is now 3.7 pF and the amplifier tail 150 uA, and ss_cold settles in 54 ns.
+
+Amplifier tail in triode at ss_cold
+  The tail's drain sat at 0.156 V. The input pair is widened from 10 to 20 um.
+
+Wake bench started enabled
+  ngspice takes a pulse source's dc value for the transient operating point, so
+  the stage began enabled. The enable source has dc 0, and is altered to vdd
+  before the loop-gain run.
+
+Loop gain read wrong at low frequency
+  Finite common-mode rejection puts the closed-loop tap response slightly above
+  one at low frequency, so the phase of H/(1 - H) started at -180 degrees. The
+  bench takes the wrapped phase at the crossover, which a direct loop break at
+  the amplifier's input confirmed within 3.4 degrees.
+
+Serializer
+----------
+
+4:1 window delay depended on the window
+  A four-high NAND merge gave UI widths of 372 to 487 ps at tt, because a window
+  on a lower input had to charge the stack's inner nodes. The merge is now
+  two-input NAND pairs and a NOR, each split into two half stacks with their
+  inputs in opposite order, and the windows agree within 1 ps.
+
+Rising and falling windows differed
+  An odd stage count from the clock ports to the output made the opening and
+  closing paths use different pull-ups and pull-downs, and UI widths ran from
+  431 to 568 ps. An extra inverter makes the count even, and resized pull-ups
+  and pull-downs hold the widths at 490 to 510 ps at every corner.
+
+True and complement outputs 26 ps apart
+  The pass gate in the complement path was undersized and fed from a slow node.
+  It is now driven after the restoring inverter, with weak cross-coupled
+  inverters on the middle nodes, and the skew is 9 ps or less.
+
+Clock complement off by up to 34 ps
+  The pass gate standing in for an inverter delay in tx_clkbuf was not scaled
+  with its stages. It now is, and ck and ckb agree within 5 ps.
+
+Latch-mux output late at ss
+  The output was valid 264 ps after CK250 at ss, over the 250 ps budget,
+  because the clock buffer was too weak for eight latch muxes. The buffer,
+  select and output stages are larger, and the delay is 230 ps.
+
+Serializer bench rejected a right order at ss_hot
+  The first check required the 4:1 mux latency to be under one UI, but it is
+  530 ps at ss_hot. The latency is now taken from the first bit's pulse centre.
+
+Bench transient capped at 1 ps
+  ``tran 1p`` also capped the internal step at 1 ps, and one corner took seven
+  minutes. The bench gives a separate maximum step of 20 ps.
+
+Lane program
+------------
+
+Comparator clocked with a short reset phase
+  The search first clocked the comparator with a 0.45 ns low phase between
+  decisions. The StrongARM did not clear, so the swap-high decision repeated
+  the swap-low one and every level read as on its tap. The decisions now keep
+  the comparator's 2 ns reset phase.
+
+Training trials capped at 5 ps steps
+  A print step of 5 ps also capped the internal step, and one decision took 18
+  s. The trials use a 50 ps step, with the same decisions, in 4.7 s.
+
 Data path
 ---------
 
