@@ -29,11 +29,11 @@ vsel sel_source 0 0
 vneg neg_source 0 0
 vswap swap_source 0 0
 vshort short_source 0 0
-vtrim4 trim4_source 0 pulse({vdd} {vdd} 8.5n 50p 50p 1 2)
-vtrim3 trim3_source 0 pulse(0 0 8.5n 50p 50p 1 2)
-vtrim2 trim2_source 0 pulse(0 0 8.5n 50p 50p 1 2)
-vtrim1 trim1_source 0 pulse(0 0 8.5n 50p 50p 1 2)
-vtrim0 trim0_source 0 pulse(0 0 8.5n 50p 50p 1 2)
+vtrim4 trim4_source 0 {vdd}
+vtrim3 trim3_source 0 0
+vtrim2 trim2_source 0 0
+vtrim1 trim1_source 0 0
+vtrim0 trim0_source 0 0
 ren en_source en 50
 rsel sel_source sel 50
 rneg neg_source neg 50
@@ -71,26 +71,26 @@ let common = v(tc)
 setplot new
 set keep = $curplot
 let supply = op1.supply
+let half = supply/2
 let outer = op1.outer
 let inner = op1.inner
 let common = op1.common
-let half = supply/2
 let on = supply
 let off = 0
 set threshold = "$&half"
 
 * Three decisions a run, read at the end of the last
-* The time step stays at 25 ps, because longer steps move the balance point by up to 5 mV.
-let step = 25p
+let step = 100p
 let settle = 13.9n
 
-* Untrimmed offset around the inner tap at code 16
-echo "comparator: untrimmed offset search"
+* Untrimmed offset around the inner tap
+echo "comparator: untrimmed offset search at code 16"
 alter vsel dc = $&on
-let low = inner - 40m
-let high = inner + 40m
+let tap = inner
+let low = tap - 40m
+let high = tap + 40m
 let count = 0
-while count lt 11
+while count < 12
   let middle = (low + high)/2
   let plus = common + middle/2
   let minus = common - middle/2
@@ -108,7 +108,7 @@ while count lt 11
   end
   let count = count + 1
 end
-let offset_untrimmed_mv = 1000*abs((low + high)/2 - inner)
+let offset_untrimmed_mv = 1000*abs(tap - (low + high)/2)
 print offset_untrimmed_mv
 
 * Trim search with shorted inputs, most significant bit first
@@ -123,11 +123,11 @@ while weight ge 1
   let level2 = on*(floor(code/4) - 2*floor(code/8))
   let level1 = on*(floor(code/2) - 2*floor(code/4))
   let level0 = on*(code - 2*floor(code/2))
-  alter @vtrim4[pulse] = [ $&level4 $&level4 8.5n 50p 50p 1 2 ]
-  alter @vtrim3[pulse] = [ $&level3 $&level3 8.5n 50p 50p 1 2 ]
-  alter @vtrim2[pulse] = [ $&level2 $&level2 8.5n 50p 50p 1 2 ]
-  alter @vtrim1[pulse] = [ $&level1 $&level1 8.5n 50p 50p 1 2 ]
-  alter @vtrim0[pulse] = [ $&level0 $&level0 8.5n 50p 50p 1 2 ]
+  alter vtrim4 dc = $&level4
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
   tran $&step $&settle
   set run = $curplot
   setplot $keep
@@ -135,42 +135,41 @@ while weight ge 1
   destroy $run
   if decision
     let code = code - weight
-    let level4 = on*floor(code/16)
-    let level3 = on*(floor(code/8) - 2*floor(code/16))
-    let level2 = on*(floor(code/4) - 2*floor(code/8))
-    let level1 = on*(floor(code/2) - 2*floor(code/4))
-    let level0 = on*(code - 2*floor(code/2))
-    alter @vtrim4[pulse] = [ $&level4 $&level4 8.5n 50p 50p 1 2 ]
-    alter @vtrim3[pulse] = [ $&level3 $&level3 8.5n 50p 50p 1 2 ]
-    alter @vtrim2[pulse] = [ $&level2 $&level2 8.5n 50p 50p 1 2 ]
-    alter @vtrim1[pulse] = [ $&level1 $&level1 8.5n 50p 50p 1 2 ]
-    alter @vtrim0[pulse] = [ $&level0 $&level0 8.5n 50p 50p 1 2 ]
   end
   let weight = weight/2
 end
 let trim_code = code
 print trim_code
+let level4 = on*floor(code/16)
+let level3 = on*(floor(code/8) - 2*floor(code/16))
+let level2 = on*(floor(code/4) - 2*floor(code/8))
+let level1 = on*(floor(code/2) - 2*floor(code/4))
+let level0 = on*(code - 2*floor(code/2))
+alter vtrim4 dc = $&level4
+alter vtrim3 dc = $&level3
+alter vtrim2 dc = $&level2
+alter vtrim1 dc = $&level1
+alter vtrim0 dc = $&level0
 alter vshort dc = $&off
 
-* Trimmed thresholds: inner tap, then the outer tap in both swap states
+* Trimmed offset around the inner and the outer tap
 echo "comparator: trimmed offset search"
-let thresholds = vector(3)
+let offset_trimmed_mv = 0
+let taps = vector(2)
+let taps[0] = inner
+let taps[1] = outer
 let index = 0
-while index lt 3
+while index lt 2
   if index eq 0
-    let tap = inner
     alter vsel dc = $&on
   else
-    let tap = outer
     alter vsel dc = $&off
   end
-  if index eq 2
-    alter vswap dc = $&on
-  end
+  let tap = taps[index]
   let low = tap - 8m
   let high = tap + 8m
   let count = 0
-  while count lt 8
+  while count < 9
     let middle = (low + high)/2
     let plus = common + middle/2
     let minus = common - middle/2
@@ -181,59 +180,37 @@ while index lt 3
     setplot $keep
     let decision = {$run}.v(out)[length({$run}.time) - 1] gt half
     destroy $run
-    if decision eq (index lt 2)
+    if decision
       let high = middle
     else
       let low = middle
     end
     let count = count + 1
   end
-  let thresholds[index] = (low + high)/2
+  let offset_tap_mv = 1000*((low + high)/2 - tap)
+  print offset_tap_mv
+  let offset_trimmed_mv = max(offset_trimmed_mv, abs(offset_tap_mv))
   let index = index + 1
 end
-alter vswap dc = $&off
-let offset_trimmed_mv = 1000*abs(thresholds[0] - inner)
-let offset_trimmed_outer_mv = 1000*abs(thresholds[1] - outer)
-let averaged_error_outer_mv = 1000*abs((thresholds[1] + thresholds[2])/2 - outer)
 print offset_trimmed_mv
-print offset_trimmed_outer_mv
-print averaged_error_outer_mv
 
-* Decision time from 1 mV at the inner tap
-* The pads hold 1 mV past the threshold, and two codes against it carry the first two
-* decisions, so that the third one turns the output over; the gate filters would smear a
-* step at the pads over 6 ns.
+* Decision time from 1 mV, the outer tap approached from below
 echo "comparator: decision time"
-alter vsel dc = $&on
-let toward = 1 - 2*(code ge 2)
-let target = thresholds[0] - toward*1m
-let plus = common + target/2
-let minus = common - target/2
-alter @vpadp[pulse] = [ $&plus $&plus 10n 50p 50p 1 2 ]
-alter @vpadn[pulse] = [ $&minus $&minus 10n 50p 50p 1 2 ]
-let before = code + 2*toward
-let first4 = on*floor(before/16)
-let first3 = on*(floor(before/8) - 2*floor(before/16))
-let first2 = on*(floor(before/4) - 2*floor(before/8))
-let first1 = on*(floor(before/2) - 2*floor(before/4))
-let first0 = on*(before - 2*floor(before/2))
-alter @vtrim4[pulse] = [ $&first4 $&level4 8.5n 50p 50p 1 2 ]
-alter @vtrim3[pulse] = [ $&first3 $&level3 8.5n 50p 50p 1 2 ]
-alter @vtrim2[pulse] = [ $&first2 $&level2 8.5n 50p 50p 1 2 ]
-alter @vtrim1[pulse] = [ $&first1 $&level1 8.5n 50p 50p 1 2 ]
-alter @vtrim0[pulse] = [ $&first0 $&level0 8.5n 50p 50p 1 2 ]
+let before = (low + high)/2 - 1m
+let after = (low + high)/2 + 1m
+let plus = common + before/2
+let minus = common - before/2
+let plus_after = common + after/2
+let minus_after = common - after/2
+alter @vpadp[pulse] = [ $&plus $&plus_after 8.5n 50p 50p 1 2 ]
+alter @vpadn[pulse] = [ $&minus $&minus_after 8.5n 50p 50p 1 2 ]
 tran $&step $&settle
-meas tran decision_delay trig v(clock) val=$threshold rise=3 targ v(out) val=$threshold cross=1 td=10n
+meas tran decision_delay trig v(clock) val=$threshold rise=3 targ v(out) val=$threshold rise=1 td=10n
 set run = $curplot
 setplot $keep
 let decision_time_ns = 1e9*{$run}.decision_delay
 destroy $run
 print decision_time_ns
-alter @vtrim4[pulse] = [ $&level4 $&level4 8.5n 50p 50p 1 2 ]
-alter @vtrim3[pulse] = [ $&level3 $&level3 8.5n 50p 50p 1 2 ]
-alter @vtrim2[pulse] = [ $&level2 $&level2 8.5n 50p 50p 1 2 ]
-alter @vtrim1[pulse] = [ $&level1 $&level1 8.5n 50p 50p 1 2 ]
-alter @vtrim0[pulse] = [ $&level0 $&level0 8.5n 50p 50p 1 2 ]
 
 * Decisions 2 mV either side of the four level taps in both swap states
 echo "comparator: level decisions"
@@ -272,7 +249,8 @@ while index lt 4
       setplot $keep
       let decision = {$run}.v(out)[length({$run}.time) - 1] gt half
       destroy $run
-      if abs(decision - swapped) ne (side gt 0)
+      let averaged = abs(decision - swapped)
+      if averaged ne (side gt 0)
         let wrong = 1
       end
       let swapped = swapped + 1

@@ -34,57 +34,50 @@ xinnernegx_dec short swapb selb negb innernegx vdd vss tx_comparator_nor4
 xinnernegx_inv innernegx innernegxb vdd vss tx_comparator_inv
 
 * Gates of the first pair: pads, or the reference when swapped
-xga_pad inp mux_a pad padb vdd vss tx_comparator_tg
-xga_outer r1p mux_a outerx outerxb vdd vss tx_comparator_tg
-xga_outerneg r1n mux_a outernegx outernegxb vdd vss tx_comparator_tg
-xga_inner r3p mux_a innerx innerxb vdd vss tx_comparator_tg
-xga_innerneg r3n mux_a innernegx innernegxb vdd vss tx_comparator_tg
-xga_short rc mux_a short shortb vdd vss tx_comparator_tg
-xgb_pad inn mux_b pad padb vdd vss tx_comparator_tg
-xgb_outer r1n mux_b outerx outerxb vdd vss tx_comparator_tg
-xgb_outerneg r1p mux_b outernegx outernegxb vdd vss tx_comparator_tg
-xgb_inner r3n mux_b innerx innerxb vdd vss tx_comparator_tg
-xgb_innerneg r3p mux_b innernegx innernegxb vdd vss tx_comparator_tg
-xgb_short rc mux_b short shortb vdd vss tx_comparator_tg
+xga_pad inp gate_a pad padb vdd vss tx_comparator_tg
+xga_outer r1p gate_a outerx outerxb vdd vss tx_comparator_tg
+xga_outerneg r1n gate_a outernegx outernegxb vdd vss tx_comparator_tg
+xga_inner r3p gate_a innerx innerxb vdd vss tx_comparator_tg
+xga_innerneg r3n gate_a innernegx innernegxb vdd vss tx_comparator_tg
+xga_short rc gate_a short shortb vdd vss tx_comparator_tg
+xgb_pad inn gate_b pad padb vdd vss tx_comparator_tg
+xgb_outer r1n gate_b outerx outerxb vdd vss tx_comparator_tg
+xgb_outerneg r1p gate_b outernegx outernegxb vdd vss tx_comparator_tg
+xgb_inner r3n gate_b innerx innerxb vdd vss tx_comparator_tg
+xgb_innerneg r3p gate_b innernegx innernegxb vdd vss tx_comparator_tg
+xgb_short rc gate_b short shortb vdd vss tx_comparator_tg
 
 * Gates of the second pair: the reference, or the pads when swapped
-xgc_pad inp mux_c padx padxb vdd vss tx_comparator_tg
-xgc_outer r1p mux_c outer outerb vdd vss tx_comparator_tg
-xgc_outerneg r1n mux_c outerneg outernegb vdd vss tx_comparator_tg
-xgc_inner r3p mux_c inner innerb vdd vss tx_comparator_tg
-xgc_innerneg r3n mux_c innerneg innernegb vdd vss tx_comparator_tg
-xgc_short rc mux_c short shortb vdd vss tx_comparator_tg
-xgd_pad inn mux_d padx padxb vdd vss tx_comparator_tg
-xgd_outer r1n mux_d outer outerb vdd vss tx_comparator_tg
-xgd_outerneg r1p mux_d outerneg outernegb vdd vss tx_comparator_tg
-xgd_inner r3n mux_d inner innerb vdd vss tx_comparator_tg
-xgd_innerneg r3p mux_d innerneg innernegb vdd vss tx_comparator_tg
-xgd_short rc mux_d short shortb vdd vss tx_comparator_tg
+xgc_pad inp gate_c padx padxb vdd vss tx_comparator_tg
+xgc_outer r1p gate_c outer outerb vdd vss tx_comparator_tg
+xgc_outerneg r1n gate_c outerneg outernegb vdd vss tx_comparator_tg
+xgc_inner r3p gate_c inner innerb vdd vss tx_comparator_tg
+xgc_innerneg r3n gate_c innerneg innernegb vdd vss tx_comparator_tg
+xgc_short rc gate_c short shortb vdd vss tx_comparator_tg
+xgd_pad inn gate_d padx padxb vdd vss tx_comparator_tg
+xgd_outer r1n gate_d outer outerb vdd vss tx_comparator_tg
+xgd_outerneg r1p gate_d outerneg outernegb vdd vss tx_comparator_tg
+xgd_inner r3n gate_d inner innerb vdd vss tx_comparator_tg
+xgd_innerneg r3p gate_d innerneg innernegb vdd vss tx_comparator_tg
+xgd_short rc gate_d short shortb vdd vss tx_comparator_tg
 
-* Gate filters
-* Each gate is held by its own capacitor behind its own resistor, so the kickback reaches
-* every source through the same 6 ns filter and all four gates stand the same Q/2C above
-* their sources at each decision, whatever the pad, tap or rc impedance behind the switches.
-xfilter_a mux_a gate_a vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm, 6 ns with the hold capacitor, well above any source and switch
-xfilter_b mux_b gate_b vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ matches xfilter_a
-xfilter_c mux_c gate_c vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ matches xfilter_a
-xfilter_d mux_d gate_d vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ matches xfilter_a
-xhold_a gate_a vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, the gate dips 14 mV as the pair turns on
-xhold_b gate_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xhold_a
-xhold_c gate_c vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xhold_a
-xhold_d gate_d vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xhold_a
+* Gate holding capacitors
+xhold_a gate_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xhold_b gate_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xhold_c gate_c vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xhold_d gate_d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * Clock buffer
 xclk_inv clk clkb vdd vss tx_comparator_inv
 xclk_buf clkb clk_on vdd vss tx_comparator_inv_strong
 
 * StrongARM
-xtail tail clk_on vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ holds the pair sources near vss, so the pairs keep their overdrive
-xpair_a drain_p gate_a tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 9 um2 for 1.8 mV of threshold spread, lvt for overdrive at 0.9 V
-xpair_b drain_n gate_b tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xpair_a
-xpair_c drain_n gate_c tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the first pair, so the pairs subtract at any common mode
-xpair_d drain_p gate_d tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xpair_c
-xlatch_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates the drain difference
+xtail tail clk_on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the pair sources down within 20 ps
+xpair_a drain_p gate_a tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2 for 2 mV of threshold spread, lvt for overdrive at 0.9 V
+xpair_b drain_n gate_b tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpair_a
+xpair_c drain_n gate_c tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the first pair, so the pairs subtract at any common mode
+xpair_d drain_p gate_d tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpair_c
+xlatch_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates in 50 ps with the input drains
 xlatch_nn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_np
 xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the losing side back to vdd
 xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_pp
@@ -94,9 +87,10 @@ xreset_dp drain_p clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xreset_dn drain_n clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xreset_dp
 
 * Offset trim
-* The trim devices switch at their gates and draw from a node that the clock joins to vdd in
-* reset and to the drain in evaluation, so no code changes a drain's load or reset level,
-* because 1 fF more on one drain moves the balance by about 30 mV.
+* The trim devices run steadily from a node of their own, which the clock joins to vdd in
+* reset and to the drain in evaluation, so that no code moves a drain's reset level or load,
+* and the devices switch at their gates, because 1 fF more on one drain moves the balance by
+* about 30 mV.
 xtrim_inv4 trim4 trim4b vdd vss tx_comparator_inv
 xtrim_inv3 trim3 trim3b vdd vss tx_comparator_inv
 xtrim_inv2 trim2 trim2b vdd vss tx_comparator_inv
@@ -119,8 +113,7 @@ xtrim_p3 trim_p rc trim3_on trim3_off vss tx_comparator_trim_unit weight=8
 xtrim_p2 trim_p rc trim2_on trim2_off vss tx_comparator_trim_unit weight=4
 xtrim_p1 trim_p rc trim1_on trim1_off vss tx_comparator_trim_unit weight=2
 xtrim_p0 trim_p rc trim0_on trim0_off vss tx_comparator_trim_unit weight=1
-* Half a step on drain_p, so the code that the search keeps lies within half a step of zero
-xtrim_half trim_p rc fixed_on fixed_off vss tx_comparator_trim_unit weight=1 length=13
+xtrim_half trim_p rc fixed_on fixed_off vss tx_comparator_trim_unit weight=1 length=20
 xsteer_p trim_p clkb drain_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the trim to the drain while evaluating, PMOS to pass near vdd
 xpark_p trim_p clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the trim from vdd in reset
 
@@ -130,7 +123,7 @@ xtrim_n3 trim_n rc vss vdd vss tx_comparator_trim_unit weight=8
 xtrim_n2 trim_n rc vss vdd vss tx_comparator_trim_unit weight=4
 xtrim_n1 trim_n rc vss vdd vss tx_comparator_trim_unit weight=2
 xtrim_n0 trim_n rc vss vdd vss tx_comparator_trim_unit weight=1
-xtrim_half_dummy trim_n rc vss vdd vss tx_comparator_trim_unit weight=1 length=13
+xtrim_half_dummy trim_n rc vss vdd vss tx_comparator_trim_unit weight=1 length=20
 xsteer_n trim_n clkb drain_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsteer_p
 xpark_n trim_n clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpark_p
 
@@ -149,18 +142,18 @@ cwire_r1n r1n vss 10f
 cwire_r3p r3p vss 10f
 cwire_r3n r3n vss 10f
 cwire_rc rc vss 15f
-cwire_mux_a mux_a vss 3f
-cwire_mux_b mux_b vss 3f
-cwire_mux_c mux_c vss 3f
-cwire_mux_d mux_d vss 3f
+cwire_gate_a gate_a vss 3f
+cwire_gate_b gate_b vss 3f
+cwire_gate_c gate_c vss 3f
+cwire_gate_d gate_d vss 3f
 cwire_clk clk_on vss 5f
 cwire_out out vss 5f
 .ends tx_comparator
 
 * Trim segment, weight unit devices and their gate switches
-.subckt tx_comparator_trim_unit drain bias on off vss weight=1 length=6.5
-xdevice drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w={0.42*weight} l={length} nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ 0.065 W/L a unit, 1.25 mV a code and 20 mV of range at tt
-xpass gate on bias vss sky130_fd_pr__nfet_01v8_lvt w={0.84*weight} l=0.15 nf={weight} ad={0.2436*weight} as={0.2436*weight} pd={2*(0.84*weight+0.29)} ps={2*(0.84*weight+0.29)} $ scaled with the unit, so every bit's gate settles alike after the drain's kick
+.subckt tx_comparator_trim_unit drain bias on off vss weight=1 length=10
+xdevice drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w={0.42*weight} l={length} nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ 0.1 W/L a unit for 1.2 mV a code
+xpass gate on bias vss sky130_fd_pr__nfet_01v8_lvt w={0.84*weight} l=0.15 nf={weight} ad={0.2436*weight} as={0.2436*weight} pd={2*(0.84*weight+0.29)} ps={2*(0.84*weight+0.29)} $ scaled with the unit, so every gate recovers from the drain's kick within 0.3 ns
 xclamp gate off vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ scaled with the unit
 .ends tx_comparator_trim_unit
 
@@ -178,7 +171,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * Clock driver
 .subckt tx_comparator_inv_strong a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail, reset and trim switch gates, about 40 fF
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and reset gates, about 30 fF
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the NMOS
 .ends tx_comparator_inv_strong
 

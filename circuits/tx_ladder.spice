@@ -17,12 +17,13 @@ xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
 xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
 
 * Tap decoupling
-* The comparator draws its kickback charge through a 6 ns filter at each gate, so 4 pF keeps
-* an inner tap within 0.3 mV of its share at every decision.
+* The comparator draws about 14 fC from each inner tap as it evaluates and returns it in
+* reset, so the tap stands Q/2C above its average at each decision and the inner levels read
+* high by 0.3 % with 10 pF; the outer taps sit on the reference lines and need less.
 xdecap_t1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
-xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, kickback
+xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, kickback
 xdecap_tc tc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, trim gates and the driver's common-mode reference
-xdecap_t3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, kickback
+xdecap_t3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, kickback
 xdecap_t1n t1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
 
 * Wire loads to the comparator and the driver
