@@ -40,7 +40,7 @@ lane: all
 
 LANE_DIR ?= $(BUILD)/lane
 plots:
-	gnuplot -e "data='$(LANE_DIR)/eye.dat'; out='doc/eye_tt.png'; label='Far-end eye at tt, schematic, bench lane (signoff sim)'" doc/plots/eye.gp
+	gnuplot -e "data='$(LANE_DIR)/eye.dat'; out='doc/eye_tt.png'; label='Far-end eye at tt, schematic, bench lane (make lane)'" doc/plots/eye.gp
 
 # Channel loss, from the channel test's .ac run
 channel-plot: programs

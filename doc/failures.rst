@@ -96,6 +96,16 @@ Comparator clocked with a short reset phase
   the swap-low one and every level read as on its tap. The decisions now keep
   the comparator's 2 ns reset phase.
 
+Swap-high decisions stuck after a comparator revision
+  A revision of tx_comparator that added gate filters against mismatch made
+  the swap-high decision in the training fixture repeat the swap-low one for
+  levels 13 mV from their tap, so every level read as on its tap and the search
+  railed at codes 0 and 31 at tt. Taking each swap state from its own operating
+  point did not help, and with the earlier comparator it made the same fault.
+  The cause was not found. The comparator and ladder went back to the version
+  the lane was trained with, and the search keeps both decisions in one
+  transient, the second after a decision in the other swap state.
+
 Training trials capped at 5 ps steps
   A print step of 5 ps also capped the internal step, and one decision took 18
   s. The trials use a 50 ps step, with the same decisions, in 4.7 s.

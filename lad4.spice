@@ -1,35 +1,0 @@
-* Level reference ladder
-
-.subckt tx_ladder top bot t1p t3p tc t3n t1n vss
-
-* Reference pins to the outer taps
-* A metal tie joins each reference pin to its outer tap, so the outer levels are exactly the
-* references while the taps keep their own names for layout and LVS.
-rtie_top top t1p sky130_fd_pr__res_generic_m1 w=1 l=1 $ net tie, 0.12 ohm
-rtie_bot bot t1n sky130_fd_pr__res_generic_m1 w=1 l=1 $ net tie, 0.12 ohm
-
-* Units 2:1:1:2 from top to bottom
-xunit1 t1p mid_top vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 kohm a unit, 42 uA in the ladder, inner taps at 1.33 kohm
-xunit2 mid_top t3p vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit, so only the ratio matters
-xunit3 t3p tc vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-xunit4 tc t3n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-
-* Tap decoupling
-* The comparator draws about 14 fC from each inner tap as it evaluates and returns it in
-* reset, so the tap stands Q/2C above its average at each decision and the inner levels read
-* high by 0.3 % with 10 pF; the outer taps sit on the reference lines and need less.
-xdecap_t1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
-xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 10 pF, kickback
-xdecap_tc tc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, trim gates and the driver's common-mode reference
-xdecap_t3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 10 pF, kickback
-xdecap_t1n t1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
-
-* Wire loads to the comparator and the driver
-cwire_t1p t1p vss 20f
-cwire_t3p t3p vss 20f
-cwire_tc tc vss 40f
-cwire_t3n t3n vss 20f
-cwire_t1n t1n vss 20f
-.ends tx_ladder

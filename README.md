@@ -14,7 +14,36 @@ ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 3
                                                         padp/padn (200 fF) --> 15 cm flex + connector --> 200 fF, 100 ohm
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one CI run (`.ci/run`, which runs `signoff run signoff/ribtx4.toml`) on the schematics, at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). No layout is drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. The verdict is SIGNOFF OPEN: what misses stands in `signoff/pending`.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (346) | 0 (344) | 0 (344) | 0 (346) |
+| Far-end eye height, smallest of three (mV) | at least 45 at ss | 90.6 | 96.4 | 10.4 | 83.5 |
+| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.748 | 0.347 | 0.138 | 0.775 |
+| Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.889 | 0.887 | 0.895 | 0.891 |
+| Common mode while toggling, highest symbol (V) | at most 0.96 | 0.908 | 0.908 | 0.898 | 0.907 |
+| Energy per bit (pJ/bit) | at most 22 at tt | 4.88 | 4.41 | 4.33 | 5.43 |
+| Trained codes, MSB and LSB bridge | | 12, 12 | 7, 8 | 0, 31 | 15, 23 |
+| Far-end outer swing after trim (mVppd) | at least 450 | 495 | 504 | 497 | 488 |
+| Level-mismatch ratio after trim | at least 0.95 | 0.993 | 0.964 | 0.293 | 0.837 |
+| Level-mismatch ratio at code 16 | printed | 0.993 | 0.988 | 0.999 | 1.000 |
+| Enable to common mode within 20 mV (ns) | at most 200 | 25.3 | 29.6 | 53.6 | 38.8 |
+| CMFB phase margin with the channel (deg) | at least 45 | 61.5 | 68.4 | 63.0 | 56.5 |
+| Tail and top-source excursion (mV) | at most 150 (stretch) | 69 | 64 | 94 | 109 |
+| Serializer bits out of place | 0 | 0 | 0 | 0 | 0 |
+| Serializer window margin (ps) | at least 100 (stretch) | 395 | 361 | 360 | 421 |
+| Comparator wrong averaged decisions | 0 | 4 | 8 | no value | no value |
+| Comparator offset after trim (mV) | at most 2 on 16 samples | 1.20 | 8.0 | no value | no value |
+| Lane CPU seconds per simulated bit | | 1.62 | 1.47 | 1.88 | 1.97 |
+
+The lane compares 344 to 346 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. On the eight mismatch samples at tt the trimmed level-mismatch ratio lies from 0.939 to 0.996, and on the sixteen comparator samples the trimmed offset reaches 7.9 mV. At ss_cold the comparator's two swap states disagree by more than a level step, the search rails at codes 0 and 31, and the inner eyes close to 10 mV, though no bit is lost. The comparator bench stops with an ngspice error at ss_cold and ff_cold, where its decision-time measure finds no crossing, so those corners print no decision count.
+
+![Far-end eye at tt](doc/eye_tt.png)
+
+The far-end eye above is the lane's tt run of the same CI run (schematic). The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
 
 ## Using it
 
