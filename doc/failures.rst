@@ -87,24 +87,55 @@ Bench transient capped at 1 ps
   ``tran 1p`` also capped the internal step at 1 ps, and one corner took seven
   minutes. The bench gives a separate maximum step of 20 ps.
 
+Comparator
+----------
+
+Comparator bench step too coarse
+  The comparator bench's 100 ps maximum step moves the comparator's balance
+  point by up to 5 mV, which voids its runs at ss_cold and ff_cold and counts
+  wrong decisions at tt and ss_hot. A 25 ps step is needed. It is not in yet,
+  and the training fixture's 50 ps step may carry the same error.
+
+Comparator control-block comparison
+  A ``>`` inside a control-block ``let`` is output redirection in ngspice, so
+  the bench compares with ``gt``.
+
+Comparator trim disturbed the reset level
+  Static trim current lowered the drain's reset level by 10 mV a unit, with a
+  13 mV jump from code 15 to 16. The trim node is fed from vdd in reset and
+  joined to the drain only while evaluating.
+
+Trim switches loaded the drain by code
+  Switches on the drain changed its load with the code, about 30 mV for 1 fF.
+  The trim devices switch at their gates instead, with pass switches scaled to
+  each bit's weight so that the drain cannot pump the trim gates.
+
+Pair gain mismatch at the outer taps
+  With swap crossing both pairs, a gain mismatch between the signal pair and
+  the reference pair put each swap state 4 to 6 mV off at the outer taps. Swap
+  now exchanges the pad pair and the reference pair between the two device
+  pairs, so the gain mismatch cancels in the averaged decision.
+
 Lane program
 ------------
 
-Comparator clocked with a short reset phase
-  The search first clocked the comparator with a 0.45 ns low phase between
-  decisions. The StrongARM did not clear, so the swap-high decision repeated
-  the swap-low one and every level read as on its tap. The decisions now keep
-  the comparator's 2 ns reset phase.
+Comparator clocked too soon after swap
+  The search first clocked the comparator 0.3 ns after swap changed, with a
+  0.45 ns reset phase. The swap-high decision repeated the swap-low one and
+  every level read as on its tap. The decisions now keep the comparator's 2 ns
+  reset phase and leave 1.5 ns between the swap change and the next decision.
+  Which of the two mattered was not separated.
 
 Swap-high decisions stuck after a comparator revision
-  A revision of tx_comparator that added gate filters against mismatch made
-  the swap-high decision in the training fixture repeat the swap-low one for
-  levels 13 mV from their tap, so every level read as on its tap and the search
-  railed at codes 0 and 31 at tt. Taking each swap state from its own operating
-  point did not help, and with the earlier comparator it made the same fault.
-  The cause was not found. The comparator and ladder went back to the version
-  the lane was trained with, and the search keeps both decisions in one
-  transient, the second after a decision in the other swap state.
+  A revision of tx_comparator that put a 3 kOhm and 2 pF filter (about 7 ns)
+  behind each input gate, against mismatch, made the swap-high decision in the
+  training fixture repeat the swap-low one for levels 13 mV from their tap,
+  because the fixture clocks the comparator 1.5 ns after swap changes. Every
+  level read as on its tap and the search railed at codes 0 and 31 at tt. The
+  comparator and ladder went back to the version without filters, which keeps
+  1 pF holding capacitors on the gates and settles in about 0.4 ns. The
+  filtered version needs a wait of about 40 ns after each swap, sel or neg
+  change, which neither the fixture nor the logic has yet.
 
 Training trials capped at 5 ps steps
   A print step of 5 ps also capped the internal step, and one decision took 18

@@ -39,7 +39,7 @@ Every figure below comes from one CI run (`.ci/run`, which runs `signoff run sig
 | Comparator offset after trim (mV) | at most 2 on 16 samples | 1.20 | 8.0 | no value | no value |
 | Lane CPU seconds per simulated bit | | 1.62 | 1.47 | 1.88 | 1.97 |
 
-The lane compares 344 to 346 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. On the eight mismatch samples at tt the trimmed level-mismatch ratio lies from 0.939 to 0.996, and on the sixteen comparator samples the trimmed offset reaches 7.9 mV. At ss_cold the comparator's two swap states disagree by more than a level step, the search rails at codes 0 and 31, and the inner eyes close to 10 mV, though no bit is lost. The comparator bench stops with an ngspice error at ss_cold and ff_cold, where its decision-time measure finds no crossing, so those corners print no decision count.
+The lane compares 344 to 346 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. On the eight mismatch samples at tt the trimmed level-mismatch ratio lies from 0.939 to 0.996, and on the sixteen comparator samples the trimmed offset reaches 7.9 mV. At ss_cold the comparator's two swap states disagree by more than a level step, the search rails at codes 0 and 31, and the inner eyes close to 10 mV, though no bit is lost. The comparator bench stops with an ngspice error at ss_cold and ff_cold, where its decision-time measure finds no crossing, so those corners print no decision count. Its 100 ps step moves the comparator's balance point by up to 5 mV, so its decision counts carry that error too.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
