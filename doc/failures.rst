@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and
-the fix that stands in the sources now.
+the fix that stands in the sources now. Figures in these notes come from
+single-corner runs on the schematic, of the block's own bench or of a scratch
+deck, made while the block was designed; those runs are not kept.
 
 Output stage
 ------------
