@@ -107,8 +107,9 @@ std::string decision_deck(const Corner& corner, const Codes& codes, const Compar
     const double vdd = corner.vdd;
     std::ostringstream text;
     text << static_fixture(corner, codes, comparison.level);
-    // The comparator's clock keeps its 2 ns reset phase, which the StrongARM needs to clear the last
-    // decision. The operating point starts in reset, so the first phase is 1 ns.
+    // Keep the comparator's 2 ns reset phase and 1.5 ns between the swap change and the second
+    // decision: with 0.45 ns and 0.3 ns the swap-high decision repeated the swap-low one. The
+    // operating point starts in reset, so the first phase is 1 ns.
     text << "\n* Comparator, clocked twice with swap low then high\n"
          << code_sources("tc", "ctrim", codes.comparator, vdd)
          << control_source("comp_en", vdd)

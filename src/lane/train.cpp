@@ -6,14 +6,19 @@
 
 namespace ribtx4 {
 
-Side Trainer::compare(const Codes& codes, const Comparison& comparison)
+std::pair<bool, bool> Trainer::decide(const Codes& codes, const Comparison& comparison)
 {
     const std::string name = "trial" + std::to_string(++trial_);
     const auto values = Simulator::values(simulator_.run(name, decision_deck(corner_, codes, comparison)));
-    const bool low = Simulator::value(values, "decision_swap_low") > corner_.vdd / 2;
-    const bool high = Simulator::value(values, "decision_swap_high") > corner_.vdd / 2;
+    return {Simulator::value(values, "decision_swap_low") > corner_.vdd / 2,
+            Simulator::value(values, "decision_swap_high") > corner_.vdd / 2};
+}
 
-    // Swap high crosses both pairs, so its decision reads inverted
+Side Trainer::compare(const Codes& codes, const Comparison& comparison)
+{
+    const auto [low, high] = decide(codes, comparison);
+
+    // Swap high exchanges the pad and reference pairs, so its decision reads inverted
     if (low && !high)
         return Side::above;
     if (!low && high)
@@ -25,9 +30,7 @@ bool Trainer::offset_positive(const Codes& codes)
 {
     Comparison shorted;
     shorted.shorted = true;
-    const std::string name = "trial" + std::to_string(++trial_);
-    const auto values = Simulator::values(simulator_.run(name, decision_deck(corner_, codes, shorted)));
-    return Simulator::value(values, "decision_swap_low") > corner_.vdd / 2;
+    return decide(codes, shorted).first;
 }
 
 // Positive and negative level of a pair against their taps, the negative one with neg

@@ -4,6 +4,7 @@
 #include <array>
 #include <map>
 #include <tuple>
+#include <utility>
 
 #include "lane/fixture.hpp"
 #include "lane/spice.hpp"
@@ -38,6 +39,7 @@ public:
     StaticLevels levels(const Codes& codes, const std::string& label);
 
 private:
+    std::pair<bool, bool> decide(const Codes& codes, const Comparison& comparison);
     Side compare(const Codes& codes, const Comparison& comparison);
     bool offset_positive(const Codes& codes);
     bool too_large(const Codes& codes, bool outer);
