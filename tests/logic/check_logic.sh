@@ -1,0 +1,68 @@
+#!/usr/bin/env bash
+# Logic checks
+#
+# Usage: tests/logic/check_logic.sh reset|smoke|lint|synth|all [work folder]
+# The reset test prints "reset_unknown_outputs = N". Every check exits non-zero
+# when it fails or cannot run.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+check=${1:-}
+work=${2:-$root/build/logic}
+rtl=(tx_logic.sv tx_sequencer.sv tx_regs.sv tx_comp_cal.sv tx_level_trim.sv tx_datapath.sv)
+rtl=("${rtl[@]/#/$root/rtl/}")
+
+need() {
+    command -v "$1" >/dev/null || { echo "check_logic: $1 not found" >&2; exit 2; }
+}
+
+# Icarus run of one testbench
+simulate() {
+    local top=$1
+    need iverilog
+    need vvp
+    mkdir -p "$work"
+    echo "check_logic: compiling $top"
+    iverilog -g2012 -o "$work/$top.vvp" -s "$top" "${rtl[@]}" \
+        "$root/tests/logic/tx_analog_standin.sv" "$root/tests/logic/$top.sv"
+    echo "check_logic: running $top"
+    vvp -n "$work/$top.vvp" | tee "$work/$top.log"
+}
+
+reset_test() {
+    simulate tx_logic_reset_tb
+    grep -Eq '^reset_unknown_outputs = 0$' "$work/tx_logic_reset_tb.log" \
+        || { echo "check_logic: reset test failed" >&2; exit 1; }
+}
+
+smoke_test() {
+    simulate tx_logic_smoke_tb
+    grep -Eq '^failures = 0$' "$work/tx_logic_smoke_tb.log" \
+        || { echo "check_logic: smoke test failed" >&2; exit 1; }
+}
+
+lint() {
+    need verilator
+    echo "check_logic: Verilator lint of tx_logic"
+    verilator --lint-only -Wall "$root/tests/logic/lint.vlt" "${rtl[@]}" --top-module tx_logic
+}
+
+# Synthesis must infer no latch
+synth() {
+    need yosys
+    mkdir -p "$work"
+    echo "check_logic: Yosys synthesis of tx_logic"
+    yosys -q -l "$work/synth.log" \
+        -p "read_slang ${rtl[*]} --top tx_logic; synth -top tx_logic; select -assert-none t:\$dlatch t:\$_DLATCH_*; stat"
+    grep -E '^ +[0-9]+ +cells$' "$work/synth.log" | tail -n 1
+    echo "check_logic: no latches"
+}
+
+case $check in
+    reset) reset_test ;;
+    smoke) smoke_test ;;
+    lint)  lint ;;
+    synth) synth ;;
+    all)   lint; synth; reset_test; smoke_test ;;
+    *)     echo "usage: $0 reset|smoke|lint|synth|all [work folder]" >&2; exit 2 ;;
+esac
