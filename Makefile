@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/tx_datapath.sv rtl/tx_datapath_cosim.sv
 
-.PHONY: all programs rtl test signoff check lane plots channel-plot clean
+.PHONY: all programs rtl test signoff check lane plots channel-plot logic-bench logic-cases crossed-corners clean
 
 all: programs rtl
 
@@ -41,6 +41,19 @@ lane: all
 LANE_DIR ?= $(BUILD)/lane
 plots:
 	gnuplot -e "data='$(LANE_DIR)/eye.dat'; out='doc/eye_tt.png'; label='Far-end eye at tt, schematic, bench lane (make lane)'" doc/plots/eye.gp
+
+# Logic bench: training cases closed around the model, and the Icarus reset test
+logic-bench: programs
+	$(BUILD)/bin/ribtx4_logic_bench
+
+# Case tables of the logic bench, rewritten from their equations
+logic-cases: programs
+	$(BUILD)/bin/ribtx4_logic_cases tests/cases/logic
+
+# Crossed corners, outside CI
+CROSSED_BENCHES := serializer wake
+crossed-corners:
+	signoff sim -j 2 --samples 0 --out $(BUILD)/crossed corners/crossed.toml $(CROSSED_BENCHES) --corner x1,x2,x3,x4,x5,x6
 
 # Channel loss, from the channel test's .ac run
 channel-plot: programs
