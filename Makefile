@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/tx_datapath.sv rtl/tx_datapath_cosim.sv
 
-.PHONY: all programs rtl test signoff check lane plots channel-plot logic-bench logic-cases crossed-corners clean
+.PHONY: all programs rtl test signoff check lane channel-plot logic-bench logic-cases crossed-corners clean
 
 all: programs rtl
 
@@ -33,14 +33,9 @@ signoff: all
 
 check: test signoff
 
-# Lane at the typical corner, with its plots
+# Lane at the typical corner, with its eye plot
 lane: all
-	signoff sim -j 1 --out $(BUILD)/lane signoff/ribtx4.toml lane --corner tt
-	$(MAKE) plots LANE_DIR=$$(dirname $$(ls $(BUILD)/lane/spec/lane/*/eye.dat | head -n 1))
-
-LANE_DIR ?= $(BUILD)/lane
-plots:
-	gnuplot -e "data='$(LANE_DIR)/eye.dat'; out='doc/eye_tt.png'; label='Far-end eye at tt, schematic, bench lane (make lane)'" doc/plots/eye.gp
+	scripts/lane.sh $(BUILD)/lane
 
 # Logic bench: training cases closed around the model, and the Icarus reset test
 logic-bench: programs
