@@ -142,7 +142,7 @@ TEST_CASE("measure eye: one-symbol ISI closes each eye by its share of the span"
         // Take the spacing less |isi| times the 0.6 V span
         for (int e = 0; e < 3; ++e) {
             CHECK(eye.height_v[e] == Approx(0.2 - std::abs(isi) * 0.6).margin(1e-9));
-            CHECK(eye.width_ui[e] == 1.0);
+            CHECK(eye.width_ui[e] == Approx(1.0).margin(1e-3));
         }
     }
 }
@@ -178,7 +178,7 @@ TEST_CASE("measure eye: swapped level indices give closed eyes", "[measure]") {
     CHECK(inner.width_ui_min == 0);
 }
 
-TEST_CASE("measure eye: an eye open at every phase is capped at one UI", "[measure]") {
+TEST_CASE("measure eye: sharp edges give one UI", "[measure]") {
     // Put each edge just before a sampling phase, so every sample sees a settled level
     const double ui = 1.0;
     const int phases = 100;
@@ -190,9 +190,57 @@ TEST_CASE("measure eye: an eye open at every phase is capped at one UI", "[measu
     }
     const auto eye = measure_eye(wave.time, wave.value, 0.0, ui, symbols, phases);
     for (int e = 0; e < 3; ++e) {
-        CHECK(eye.width_ui[e] == 1.0);
+        CHECK(eye.width_ui[e] == Approx(1.0).margin(1e-3));
         CHECK(eye.height_v[e] == Approx(0.2).margin(1e-9));
     }
+}
+
+TEST_CASE("measure eye: one width and height wherever the window puts the eye", "[measure]") {
+    // Move the eye centre through the window, across its start too (centres 0, 0.9 and 0.95)
+    const double ui = 0.5e-9;
+    const int phases = 100;
+    const auto symbols = repeat(every_transition, 4);
+    const std::array<double, 4> volts{-0.30, -0.08, 0.06, 0.30};
+    for (const double isi : {0.0, 0.05}) {
+        const auto centred = pam4_waveform(symbols, volts, ui, 0.4, isi);
+        const auto reference = measure_eye(centred.time, centred.value, 0.0, ui, symbols, phases);
+        if (isi == 0.0) {
+            CHECK(reference.width_ui_min == Approx(ramp_width(volts, 1, 0.4)).margin(1e-6));
+            CHECK(reference.height_v_min == Approx(0.14).margin(1e-9));
+        }
+        for (const double centre : {0.0, 0.25, 0.5, 0.75, 0.9, 0.95}) {
+            auto wave = centred;
+            for (auto& t : wave.time) {
+                t += (centre - 0.5) * ui;
+            }
+            const auto eye = measure_eye(wave.time, wave.value, 0.0, ui, symbols, phases);
+            std::cout << "measure eye: ISI " << isi << ", centre at " << centre << " UI: height "
+                      << eye.height_v_min << " V, width " << eye.width_ui_min << " UI at phase "
+                      << eye.best_phase_ui << std::endl;
+            INFO("ISI " << isi << ", centre " << centre);
+            CHECK(eye.best_phase_ui == Approx(centre).margin(1.0 / phases));
+            for (int e = 0; e < 3; ++e) {
+                CHECK(eye.height_v[e] == Approx(reference.height_v[e]).margin(1e-12));
+                CHECK(eye.width_ui[e] == Approx(reference.width_ui[e]).margin(1e-6));
+            }
+        }
+    }
+}
+
+TEST_CASE("measure eye: an eye open through the whole sweep has no width", "[measure]") {
+    // Ramp slowly through blocks of each level, so every phase from -1 to 2 UI stays open
+    const double ui = 1.0;
+    std::vector<int> symbols;
+    for (int level = 0; level < 4; ++level) {
+        symbols.insert(symbols.end(), 20, level);
+    }
+    std::vector<double> time;
+    std::vector<double> value;
+    for (int point = -40; point <= 840; ++point) {
+        time.push_back(0.1 * point);
+        value.push_back(-0.3 + 0.6 * (0.1 * point) / 80);
+    }
+    CHECK_THROWS_AS(measure_eye(time, value, 0.0, ui, symbols), std::runtime_error);
 }
 
 TEST_CASE("measure eye: malformed input throws", "[measure]") {
@@ -300,6 +348,40 @@ TEST_CASE("measure settling_time: unsettled or truncated waveforms throw", "[mea
     CHECK_THROWS_AS(settling_time({0.0, 1.0, 1.0}, {0.9, 0.9, 0.9}, 0.0, 0.9, 0.002), std::invalid_argument);
     CHECK_THROWS_AS(settling_time(wave.time, wave.value, start, 0.9, 0.0), std::invalid_argument);
     CHECK_THROWS_AS(settling_time(wave.time, wave.value, -1.0, 0.9, 0.002), std::invalid_argument);
+}
+
+TEST_CASE("measure window_average: ramp and step", "[measure]") {
+    // Rise from 0 to 1 V over 1 ns, then hold
+    const std::vector<double> time{0.0, 1e-9, 3e-9};
+    const std::vector<double> value{0.0, 1.0, 1.0};
+    CHECK(window_average(time, value, 0.0, 1e-9) == Approx(0.5));
+    CHECK(window_average(time, value, 0.5e-9, 2.5e-9) == Approx((0.75 * 0.5 + 1.5) / 2.0));
+    CHECK(window_average(time, value, 1e-9, 3e-9) == Approx(1.0));
+    CHECK_THROWS_AS(window_average(time, value, 2e-9, 1e-9), std::invalid_argument);
+    CHECK_THROWS_AS(window_average(time, value, 0.0, 4e-9), std::invalid_argument);
+    CHECK_THROWS_AS(window_average({}, {}, 0.0, 1e-9), std::invalid_argument);
+}
+
+TEST_CASE("measure crossings: rising and falling edges in order", "[measure]") {
+    // Triangle 0, 1, 0, 1 V at 0, 1, 2, 3 ns, crossing 0.25 V four times
+    const std::vector<double> time{0.0, 1e-9, 2e-9, 3e-9};
+    const std::vector<double> value{0.0, 1.0, 0.0, 1.0};
+    const auto found = crossings(time, value, 0.25, 0.0, 3e-9);
+    REQUIRE(found.size() == 3);
+    CHECK(found[0].time == Approx(0.25e-9));
+    CHECK(found[0].rising);
+    CHECK(found[1].time == Approx(1.75e-9));
+    CHECK_FALSE(found[1].rising);
+    CHECK(found[2].time == Approx(2.25e-9));
+    CHECK(found[2].rising);
+
+    // Keep only the window's crossings
+    const auto later = crossings(time, value, 0.25, 1e-9, 3e-9);
+    REQUIRE(later.size() == 2);
+    CHECK(later[0].time == Approx(1.75e-9));
+    CHECK(crossings(time, value, 2.0, 0.0, 3e-9).empty());
+    CHECK_THROWS_AS(crossings(time, value, 0.25, 0.0, 4e-9), std::invalid_argument);
+    CHECK_THROWS_AS(crossings(time, value, 0.25, 2e-9, 1e-9), std::invalid_argument);
 }
 
 TEST_CASE("measure symbol_averaged_common_mode: known symbol averages", "[measure]") {

@@ -69,7 +69,8 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
                      const std::array<double, 4>& far_levels)
 {
     LaneFigures figures;
-    std::cout << "lane: transient of " << stop_s * 1e9 << " ns at codes " << codes.msb << " and " << codes.lsb << "\n";
+    std::cout << "lane: transient of " << stop_s * 1e9 << " ns at codes " << codes.msb << " and " << codes.lsb
+              << " (schematic)\n";
 
     // The co-simulation finds the compiled data path by a lower-case name in the run folder
     const std::filesystem::path compiled = std::filesystem::path(corner.root) / "build/rtl/tx_datapath.vvp";
@@ -80,12 +81,15 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
     std::filesystem::create_symlink(compiled, link);
 
     const double cpu_before = simulator.cpu_seconds();
-    simulator.run("lane", lane_deck(corner, codes, stop_s), true);
+    Parameters parameters = code_parameters(codes);
+    parameters.push_back({"tco", spice_number(logic_clock_to_output(corner.process))});
+    parameters.push_back({"stop", spice_number(stop_s)});
+    simulator.run_deck("lane", "lane.sp", parameters);
     const double bits_simulated = 2 * stop_s / unit_interval_s;
     figures.cpu_seconds_per_bit = (simulator.cpu_seconds() - cpu_before) / bits_simulated;
 
     std::cout << "lane: reading the waveforms\n";
-    const auto plots = read_raw(simulator.raw_path("lane"));
+    const auto plots = read_raw(simulator.path("lane.raw"));
     if (plots.empty())
         throw std::runtime_error("the lane's raw file holds no plot");
     const RawPlot& plot = plots.back();
@@ -121,8 +125,12 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
     std::cout << "lane: " << best.compared << " bits checked after a latency of " << best.lag << " bits, "
               << best.errors << " in error, sampled at " << figures.sampling_phase_ui << " UI\n";
 
-    // Symbols sent, from the first whole PRBS symbol in the window on
-    const int skipped = (best.lag + 1) / 2;
+    // Symbols sent, from the first whole PRBS symbol of window 0 in the analysis window on
+    // The data path starts its PRBS at a word boundary, so symbol n of the sequence leaves in
+    // window n mod 8, which the model's serializer delays need.
+    int skipped = (best.lag + 1) / 2;
+    while (((2 * skipped - best.lag) / 2) % 8 != 0)
+        ++skipped;
     const double first = opening + skipped * ui;
     const int symbols = received_symbols - skipped;
     Prbs7 generator(0x7f);
@@ -137,6 +145,7 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
 
     // Eye at the far end, by the known symbols
     const EyeResult eye = measure_eye(time, far, first, ui, sent);
+    figures.symbols = sent;
     figures.eye_height_mv = 1e3 * eye.height_v_min;
     figures.eye_width_ui = eye.width_ui_min;
 

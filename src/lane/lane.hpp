@@ -2,8 +2,9 @@
 #pragma once
 
 #include <array>
+#include <vector>
 
-#include "lane/fixture.hpp"
+#include "lane/characterise.hpp"
 #include "lane/spice.hpp"
 
 namespace ribtx4 {
@@ -18,9 +19,10 @@ struct LaneFigures {
     double energy_pj_per_bit = 0;
     double cpu_seconds_per_bit = 0;
     double sampling_phase_ui = 0;
+    std::vector<int> symbols;  // levels sent in the analysis window, from window 0 on
 };
 
-// Runs the lane at the trained codes. far_levels are the trained static
+// Runs benches/lane.sp at the trained codes. far_levels are the trained static
 // far-end levels, which set the slicer's thresholds.
 LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& codes,
                      const std::array<double, 4>& far_levels);

@@ -1,21 +1,32 @@
 // ribtx4 lane program
+#include <cmath>
 #include <iostream>
 #include <string>
 
+#include "lane/characterise.hpp"
 #include "lane/lane.hpp"
-#include "lane/train.hpp"
 #include "measure/measure.hpp"
+#include "model/model.hpp"
 
 using namespace ribtx4;
 
 namespace {
 
-void print_levels(const std::string& label, const StaticLevels& levels)
+// Assumptions of the error-rate estimate, at the far-end slicer
+constexpr double assumed_noise_rms_v = 1e-3;
+constexpr double assumed_jitter_rms_s = 2e-12;
+
+void print_levels(const std::string& mode, const std::string& label, const StaticLevels& levels)
 {
-    std::cout << label << ": far-end levels (mV)";
-    for (double level : levels.far_v)
+    std::cout << mode << ": far-end levels " << label << " (mV)";
+    for (const double level : levels.far_v)
         std::cout << " " << 1e3 * level;
     std::cout << "\n";
+}
+
+int wait_needed(double settle_s)
+{
+    return static_cast<int>(std::ceil(settle_s / word_clock_s));
 }
 
 int usage()
@@ -39,43 +50,118 @@ int main(int argc, char** argv)
         const Corner corner = corner_from_environment();
         std::cout << "ribtx4 " << mode << ": corner " << corner.name
                   << (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed) << "\n";
-        Simulator simulator(corner);
-        Trainer trainer(simulator, corner);
-        const TrainResult trained = trainer.train();
-        const Codes& codes = trained.codes;
-        std::cout << "code_msb = " << codes.msb << "\n"
+        Simulator simulator(corner, mode);
+
+        // Characterise the blocks at this corner
+        model::BlockFigures figures;
+        figures.source = "schematic, bench " + mode + " at " + corner.name +
+                         (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed);
+        figures.corner = corner.name;
+        figures.word_clock_s = word_clock_s;
+        Codes middle;
+        const StaticLevels untrimmed = static_levels(simulator, middle, "static_levels_untrimmed");
+        train_levels(simulator, untrimmed.channel_line_ohm, figures);
+        comparator(simulator, figures);
+        const StepFigures steps = train_steps(simulator, figures.comparator.common_mode_gain_per_v);
+        figures.lag = steps.lag;
+        figures.wake.enable_settle_s = steps.enable_settle_s;
+        for (const auto& step : steps.steps)
+            std::cout << mode << ": code step " << step.name << " settles in " << 1e9 * step.settle_s
+                      << " ns, " << step.immediate_fraction << " at once, tau " << 1e9 * step.diff_tau_s
+                      << " ns, common-mode kick " << 1e3 * step.common_kick_v_per_code << " mV a code\n";
+        const std::string figures_path = simulator.path("figures.json");
+        model::write_figures(figures, figures_path);
+        std::cout << mode << ": block figures written to " << figures_path << "\n";
+
+        // Train the Verilated logic on the model
+        std::cout << mode << ": training the logic on the model\n";
+        model::TrainingOptions options;
+        options.seed = corner.seed.empty() ? 1 : std::stoull(corner.seed);
+        options.trace_path = simulator.path("training.csv");
+        const model::TrainingResult trained = model::train(figures, options);
+        for (const auto& reason : trained.flag_reasons)
+            std::cout << mode << ": model flag: " << reason << "\n";
+        std::cout << mode << ": logic ended in " << trained.final_state << ", trace in " << options.trace_path << "\n";
+        Codes codes;
+        codes.msb = trained.code_msb;
+        codes.lsb = trained.code_lsb;
+        codes.comparator = trained.code_comparator;
+
+        // Figures of the model
+        std::cout << "# model\n";
+        if (trained.reset_to_trained_wclk >= 0)
+            std::cout << "reset_to_trained_wclk = " << trained.reset_to_trained_wclk << "\n";
+        else
+            std::cout << mode << ": the logic never reached TRAINED, so reset_to_trained_wclk has no value\n";
+        if (trained.idle_to_trained_wclk >= 0)
+            std::cout << "idle_to_trained_wclk = " << trained.idle_to_trained_wclk << "\n";
+        else
+            std::cout << mode << ": the logic never woke to TRAINED, so idle_to_trained_wclk has no value\n";
+        std::cout << "fault_flags = " << trained.fault_flags << "\n"
+                  << "cal_timeout = " << trained.cal_timeout << "\n"
+                  << "trim_timeout = " << trained.trim_timeout << "\n"
+                  << "range_error = " << trained.range_error << "\n"
+                  << "model_flags = " << trained.model_flags << "\n"
+                  << "code_msb = " << codes.msb << "\n"
                   << "code_lsb = " << codes.lsb << "\n"
                   << "code_comparator = " << codes.comparator << "\n"
-                  << "calibration_bracketed = " << (trained.calibration_bracketed ? 1 : 0) << "\n"
-                  << "search_range_errors = " << trained.range_errors << "\n";
+                  << "wait_code_wclk = " << trained.wait_code << "\n"
+                  << "wait_code_needed_wclk = " << wait_needed(figures.lag.settle_s) << "\n"
+                  << "wait_comparator_wclk = " << trained.wait_comparator << "\n"
+                  << "wait_comparator_needed_wclk = " << wait_needed(figures.comparator.settle_s) << "\n"
+                  << "wait_wake_wclk = " << trained.wait_wake << "\n"
+                  << "wait_wake_needed_wclk = " << wait_needed(figures.wake.enable_settle_s) << "\n";
 
-        std::cout << mode << ": static levels at the trained codes\n";
-        const StaticLevels levels = trainer.levels(codes, "trained");
-        print_levels(mode, levels);
-
+        // Levels on transistors at the logic's codes
+        std::cout << "# schematic\n";
+        std::cout << "code_step_settle_ns = " << 1e9 * figures.lag.settle_s << "\n"
+                  << "enable_settle_ns = " << 1e9 * figures.wake.enable_settle_s << "\n";
+        const StaticLevels levels = static_levels(simulator, codes, "static_levels_trained");
+        print_levels(mode, "at the trained codes", levels);
+        print_levels(mode, "at code 16", untrimmed);
         if (mode == "train") {
-            std::cout << "train: static levels at code 16\n";
-            Codes untrimmed = codes;
-            untrimmed.msb = untrimmed.lsb = 16;
-            const StaticLevels raw = trainer.levels(untrimmed, "untrimmed");
-            print_levels("train untrimmed", raw);
             std::cout << "far_swing_mvppd = " << 1e3 * (levels.far_v[3] - levels.far_v[0]) << "\n"
                       << "near_swing_mvppd = " << 1e3 * (levels.near_v[3] - levels.near_v[0]) << "\n"
                       << "rlm = " << level_mismatch_ratio(levels.far_v) << "\n"
-                      << "rlm_untrimmed = " << level_mismatch_ratio(raw.far_v) << "\n"
-                      << "train_simulations = " << simulator.runs() << "\n";
+                      << "rlm_untrimmed = " << level_mismatch_ratio(untrimmed.far_v) << "\n"
+                      << "train_simulations = " << simulator.runs() << "\n"
+                      << "train_cpu_seconds = " << simulator.cpu_seconds() << "\n";
             return 0;
         }
 
-        const LaneFigures figures = run_lane(simulator, corner, codes, levels.far_v);
-        std::cout << "bit_errors = " << figures.bit_errors << "\n"
-                  << "bits_compared = " << figures.bits_compared << "\n"
-                  << "eye_height_mv = " << figures.eye_height_mv << "\n"
-                  << "eye_width_ui = " << figures.eye_width_ui << "\n"
-                  << "vcm_min_v = " << figures.vcm_min_v << "\n"
-                  << "vcm_max_v = " << figures.vcm_max_v << "\n"
-                  << "energy_pj_per_bit = " << figures.energy_pj_per_bit << "\n"
-                  << "cpu_seconds_per_bit = " << figures.cpu_seconds_per_bit << "\n";
+        // Level steps and serializer windows at the trained codes, for the model's eye
+        eye_steps(simulator, codes, logic_clock_to_output(corner.process), figures);
+        model::write_figures(figures, figures_path);
+        std::cout << "lane: block figures with the eye part written to " << figures_path << "\n";
+
+        // Transistor lane, then the model on the same symbols
+        const LaneFigures lane = run_lane(simulator, corner, codes, levels.far_v);
+        std::cout << "# schematic\n"
+                  << "bit_errors = " << lane.bit_errors << "\n"
+                  << "bits_compared = " << lane.bits_compared << "\n"
+                  << "eye_height_mv = " << lane.eye_height_mv << "\n"
+                  << "eye_width_ui = " << lane.eye_width_ui << "\n"
+                  << "vcm_min_v = " << lane.vcm_min_v << "\n"
+                  << "vcm_max_v = " << lane.vcm_max_v << "\n"
+                  << "energy_pj_per_bit = " << lane.energy_pj_per_bit << "\n"
+                  << "cpu_seconds_per_bit = " << lane.cpu_seconds_per_bit << "\n";
+
+        std::cout << "lane: model eye on the same " << lane.symbols.size() << " symbols\n";
+        const double start = model::far_latency_s(figures);
+        const model::EyeFigures model_eye =
+            model::model_eye(figures, codes.msb, codes.lsb, lane.symbols, start);
+        const model::BerEstimate ber = model::estimate_ber(figures, codes.msb, codes.lsb, lane.symbols, start,
+                                                           assumed_noise_rms_v, assumed_jitter_rms_s);
+        std::cout << "# model\n"
+                  << "model_eye_height_mv = " << model_eye.height_mv << "\n"
+                  << "model_eye_width_ui = " << model_eye.width_ui << "\n"
+                  << "model_height_error_pct = "
+                  << 100 * std::abs(model_eye.height_mv - lane.eye_height_mv) / lane.eye_height_mv << "\n"
+                  << "model_width_error_pct = "
+                  << 100 * std::abs(model_eye.width_ui - lane.eye_width_ui) / lane.eye_width_ui << "\n"
+                  << "ber_estimate = " << ber.ber << "\n"
+                  << "noise_rms_mv_assumed = " << 1e3 * ber.noise_rms_v << "\n"
+                  << "random_jitter_ps_assumed = " << 1e12 * ber.random_jitter_s << "\n";
         return 0;
     } catch (const std::exception& failure) {
         std::cerr << "ribtx4 " << mode << " failed: " << failure.what() << "\n";

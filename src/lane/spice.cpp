@@ -7,6 +7,8 @@
 
 #include <cstdlib>
 #include <fstream>
+#include <iomanip>
+#include <iostream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -45,6 +47,14 @@ double child_cpu_seconds()
 
 }  // namespace
 
+std::string spice_number(double value)
+{
+    std::ostringstream text;
+    text.precision(12);
+    text << value;
+    return text.str();
+}
+
 Corner corner_from_environment()
 {
     Corner corner;
@@ -63,42 +73,88 @@ Corner corner_from_environment()
     return corner;
 }
 
-std::string Simulator::raw_path(const std::string& name) const
+std::string Simulator::path(const std::string& file) const
 {
-    return corner_.folder + "/" + name + ".raw";
+    return corner_.folder + "/" + file;
 }
 
-std::string Simulator::run(const std::string& name, const std::string& body, bool raw)
+std::string Simulator::run_deck(const std::string& name, const std::string& deck, const Parameters& parameters)
 {
-    const std::string deck = corner_.folder + "/" + name + ".sp";
-    const std::string log = corner_.folder + "/" + name + ".log";
+    const std::string source = corner_.root + "/benches/" + deck;
+    const std::string run_file = path(name + ".sp");
+    const std::string log = path(name + ".log");
+    std::cout << program_ << ": " << name << " (benches/" << deck << ") started\n";
+
+    // Copy the deck without its own models, leaf cells and end
+    // The corner's header and netlist stand in for them, as when signoff runs a deck bench, so a
+    // deck may keep them for a run by hand. Relative includes are taken from benches/.
+    std::ostringstream body;
     {
-        std::ofstream stream(deck);
-        stream << "* ribtx4 " << name << " at " << corner_.name << "\n"
-               << ".include \"" << corner_.header << "\"\n"
-               << ".include \"" << corner_.netlist << "\"\n"
-               << body << "\n.end\n";
+        std::ifstream stream(source);
         if (!stream)
-            throw std::runtime_error("cannot write " + deck);
+            throw std::runtime_error("cannot read " + source);
+        static const std::regex models(R"(^\s*\.lib\b)", std::regex::icase);
+        static const std::regex include(R"re(^\s*\.include\s+"?([^"\s]+)"?\s*$)re", std::regex::icase);
+        static const std::regex end(R"(^\s*\.end\s*$)", std::regex::icase);
+        static const std::regex leaf_cell(R"((^|/)circuits/tx_(?!serializer|lane)\w+\.spice$)");
+        std::string line;
+        std::getline(stream, line);
+        body << (line.rfind("*", 0) == 0 ? "" : "* ") << line << "\n";
+        std::smatch match;
+        while (std::getline(stream, line)) {
+            if (std::regex_search(line, models) || std::regex_search(line, end))
+                continue;
+            if (std::regex_search(line, match, include)) {
+                std::string file = match[1];
+                if (std::regex_search(file, leaf_cell))
+                    continue;
+                if (file.front() != '/')
+                    file = corner_.root + "/benches/" + file;
+                body << ".include \"" << file << "\"\n";
+                continue;
+            }
+            body << line << "\n";
+        }
+    }
+
+    // Write the run: header, deck, then the parameters, which win over any default in the deck
+    {
+        std::ofstream stream(run_file);
+        stream << "* ribtx4 " << name << " at " << corner_.name
+               << (corner_.seed.empty() ? std::string() : ", mismatch sample " + corner_.seed) << "\n"
+               << ".include \"" << corner_.header << "\"\n"
+               << ".include \"" << corner_.netlist << "\"\n\n"
+               << body.str() << "\n* Parameters of this run\n"
+               << ".param vdd=" << corner_.vdd << "\n";
+        for (const auto& [key, value] : parameters)
+            stream << ".param " << key << "=" << value << "\n";
+        // ngspice loses the last of a twice-defined parameter where it stands without braces, unless more follow
+        stream << ".param";
+        for (int spare = 0; spare < 20; ++spare)
+            stream << " ribtx4_spare" << spare << "=0";
+        stream << "\n.end\n";
+        if (!stream)
+            throw std::runtime_error("cannot write " + run_file);
     }
 
     // Run ngspice with its own log, so that its lines never reach signoff's reading of this program
-    std::string command = "cd '" + corner_.folder + "' && ngspice -b ";
-    if (raw)
-        command += "-r '" + raw_path(name) + "' ";
-    command += "'" + deck + "' > '" + log + "' 2>&1";
+    const std::string command = "cd '" + corner_.folder + "' && ngspice -b '" + run_file + "' > '" + log + "' 2>&1";
     const double before = child_cpu_seconds();
     const int status = std::system(command.c_str());
-    cpu_seconds_ += child_cpu_seconds() - before;
+    const double spent = child_cpu_seconds() - before;
+    cpu_seconds_ += spent;
     ++runs_;
 
     const std::string text = read_text(log);
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice failed on " + name + ", see " + log);
     static const std::regex failure(
-        R"((^|\n)\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open)");
+        R"((^|\n)\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open|Undefined parameter)");
     if (std::regex_search(text, failure))
         throw std::runtime_error("ngspice reported an error on " + name + ", see " + log);
+    std::ostringstream seconds;
+    seconds << std::fixed << std::setprecision(1) << spent;
+    std::cout << program_ << ": " << name << " finished, " << seconds.str() << " CPU s\n";
     return text;
 }
 

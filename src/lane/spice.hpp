@@ -3,6 +3,8 @@
 
 #include <map>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace ribtx4 {
 
@@ -21,26 +23,36 @@ struct Corner {
 
 Corner corner_from_environment();
 
+// A number as a deck parameter, with every significant digit
+std::string spice_number(double value);
+
+// Parameters set in a run's header, in order
+using Parameters = std::vector<std::pair<std::string, std::string>>;
+
 // Runs decks in the corner's folder, one ngspice process a deck, one thread each.
 class Simulator {
 public:
-    explicit Simulator(const Corner& corner) : corner_(corner) {}
+    explicit Simulator(const Corner& corner, std::string program) : corner_(corner), program_(std::move(program)) {}
 
-    // Writes NAME.sp with the corner's header and netlist ahead of body, runs
-    // it and returns the log. A failed run or an error line in the log
+    // Writes NAME.sp, which includes the corner's header and netlist, holds the
+    // deck benches/DECK and ends with the parameters, runs it in the corner's
+    // folder and returns the log. A failed run or an error line in the log
     // throws std::runtime_error.
-    std::string run(const std::string& name, const std::string& body, bool raw = false);
+    std::string run_deck(const std::string& name, const std::string& deck, const Parameters& parameters);
 
     // Values of "name = number" lines in a log.
     static std::map<std::string, double> values(const std::string& log);
     static double value(const std::map<std::string, double>& values, const std::string& name);
 
-    std::string raw_path(const std::string& name) const;
+    // Path of a file that a deck wrote in the run folder
+    std::string path(const std::string& file) const;
     double cpu_seconds() const { return cpu_seconds_; }
+    double vdd() const { return corner_.vdd; }
     int runs() const { return runs_; }
 
 private:
     const Corner& corner_;
+    std::string program_;
     double cpu_seconds_ = 0;
     int runs_ = 0;
 };

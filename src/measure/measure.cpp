@@ -107,78 +107,112 @@ EyeResult measure_eye(const std::vector<double>& time, const std::vector<double>
         first_symbol_start + (static_cast<double>(symbols - 1) + (phases - 1.0) / phases) * ui;
     check_window(time, first_symbol_start, last_sample, "measure_eye");
 
-    // Sweep the phase and slice each eye by the known symbols
-    std::array<std::vector<double>, 3> opening;
-    for (auto& eye : opening) {
-        eye.assign(phases, 0.0);
-    }
-    std::vector<double> worst(phases);
-    for (int phase = 0; phase < phases; ++phase) {
+    // Slice each eye by the known symbols at one phase
+    // Symbols whose sample falls outside the waveform are left out, and a phase at which a
+    // level has no sample left gives no opening (NaN).
+    const auto openings_at = [&](double phase) {
         std::array<double, 4> lowest;
         std::array<double, 4> highest;
         lowest.fill(std::numeric_limits<double>::infinity());
         highest.fill(-std::numeric_limits<double>::infinity());
         for (std::size_t k = 0; k < symbols; ++k) {
-            const double t = first_symbol_start + (static_cast<double>(k) + static_cast<double>(phase) / phases) * ui;
+            const double t = first_symbol_start + (static_cast<double>(k) + phase) * ui;
+            if (t < time.front() || t > time.back()) {
+                continue;
+            }
             const double sample = interpolate(time, value, t);
-            const int level = levels[k];
-            lowest[level] = std::min(lowest[level], sample);
-            highest[level] = std::max(highest[level], sample);
+            lowest[levels[k]] = std::min(lowest[levels[k]], sample);
+            highest[levels[k]] = std::max(highest[levels[k]], sample);
         }
-        worst[phase] = std::numeric_limits<double>::infinity();
+        std::array<double, 3> open;
         for (int eye = 0; eye < 3; ++eye) {
-            opening[eye][phase] = lowest[eye + 1] - highest[eye];
-            worst[phase] = std::min(worst[phase], opening[eye][phase]);
+            const bool sampled = std::isfinite(lowest[eye + 1]) && std::isfinite(highest[eye]);
+            open[eye] = sampled ? lowest[eye + 1] - highest[eye] : std::numeric_limits<double>::quiet_NaN();
+        }
+        return open;
+    };
+
+    // Sweep the phase over three UI, from one symbol early to one late
+    // The phase runs on into the neighbouring symbols, so an eye that the latency puts across
+    // the window's start is measured whole instead of being cut there.
+    const int first_phase = -phases;
+    const int count = 3 * phases;
+    std::vector<std::array<double, 3>> opening(count);
+    std::vector<double> worst(count);
+    for (int index = 0; index < count; ++index) {
+        opening[index] = openings_at(static_cast<double>(first_phase + index) / phases);
+        worst[index] = std::min({opening[index][0], opening[index][1], opening[index][2]});
+        if (std::isnan(opening[index][0]) || std::isnan(opening[index][1]) || std::isnan(opening[index][2])) {
+            worst[index] = std::numeric_limits<double>::quiet_NaN();
         }
     }
 
     // Take the centre of the widest run of phases that tie for the best worst opening
     const auto [minimum_value, maximum_value] = std::minmax_element(value.begin(), value.end());
     const double tie = 1e-9 * (*maximum_value - *minimum_value) + 1e-300;
-    const double best_worst = *std::max_element(worst.begin(), worst.end());
-    int best_phase = 0;
+    double best_worst = -std::numeric_limits<double>::infinity();
+    for (const double opening_here : worst) {
+        if (!std::isnan(opening_here)) {
+            best_worst = std::max(best_worst, opening_here);
+        }
+    }
+    if (!std::isfinite(best_worst)) {
+        throw std::invalid_argument("measure_eye: no phase has a sample of every level");
+    }
+    const auto tied = [&](int index) { return !std::isnan(worst[index]) && worst[index] >= best_worst - tie; };
+    int best = 0;
     int best_run = 0;
-    for (int phase = 0; phase < phases; ++phase) {
-        const int previous = (phase + phases - 1) % phases;
-        const bool tied = worst[phase] >= best_worst - tie;
-        const bool run_start = tied && (worst[previous] < best_worst - tie || phase == 0);
-        if (!run_start) {
+    for (int index = 0; index < count; ++index) {
+        if (!tied(index) || (index > 0 && tied(index - 1))) {
             continue;
         }
         int run = 0;
-        while (run < phases && worst[(phase + run) % phases] >= best_worst - tie) {
+        while (index + run < count && tied(index + run)) {
             ++run;
         }
         if (run > best_run) {
             best_run = run;
-            best_phase = (phase + (run - 1) / 2) % phases;
+            best = index + (run - 1) / 2;
         }
     }
 
     // Extend each eye's opening from the best phase to its zero crossings
+    // Each crossing is found by bisection between the last open and the first closed phase. A
+    // search that reaches the end of the sweep has no crossing, so it fails.
     EyeResult result;
-    result.best_phase_ui = static_cast<double>(best_phase) / phases;
+    const double best_phase = static_cast<double>(first_phase + best) / phases;
+    result.best_phase_ui = best_phase - std::floor(best_phase);
     for (int eye = 0; eye < 3; ++eye) {
-        const auto& open = opening[eye];
-        result.height_v[eye] = open[best_phase];
-        if (open[best_phase] <= 0) {
+        result.height_v[eye] = opening[best][eye];
+        if (!(opening[best][eye] > 0)) {
             result.width_ui[eye] = 0;
             continue;
         }
         double extent = 0;
-        bool closes = false;
         for (const int direction : {1, -1}) {
-            for (int step = 1; step < phases; ++step) {
-                const int here = ((best_phase + direction * step) % phases + phases) % phases;
-                const int inside = ((best_phase + direction * (step - 1)) % phases + phases) % phases;
-                if (open[here] <= 0) {
-                    extent += (step - 1) + open[inside] / (open[inside] - open[here]);
-                    closes = true;
-                    break;
+            int inside = best;
+            while (inside + direction >= 0 && inside + direction < count && opening[inside + direction][eye] > 0) {
+                inside += direction;
+            }
+            const int outside = inside + direction;
+            if (outside < 0 || outside >= count || std::isnan(opening[outside][eye])) {
+                throw std::runtime_error("measure_eye: eye " + std::to_string(eye) +
+                                         " is still open at the end of the phase sweep, so it has no width");
+            }
+            double open_phase = static_cast<double>(first_phase + inside) / phases;
+            double closed_phase = static_cast<double>(first_phase + outside) / phases;
+            for (int step = 0; step < 40; ++step) {
+                const double middle = 0.5 * (open_phase + closed_phase);
+                const double open_middle = openings_at(middle)[eye];
+                if (open_middle > 0) {
+                    open_phase = middle;
+                } else {
+                    closed_phase = middle;
                 }
             }
+            extent += std::abs(0.5 * (open_phase + closed_phase) - best_phase);
         }
-        result.width_ui[eye] = closes ? std::min(1.0, extent / phases) : 1.0;
+        result.width_ui[eye] = extent;
     }
     result.height_v_min = *std::min_element(result.height_v.begin(), result.height_v.end());
     result.width_ui_min = *std::min_element(result.width_ui.begin(), result.width_ui.end());
@@ -241,6 +275,43 @@ double settling_time(const std::vector<double>& time, const std::vector<double>&
     const double edge = from_value > final_value ? final_value + tolerance : final_value - tolerance;
     const double fraction = (from_value - edge) / (from_value - value[next]);
     return from_time + fraction * (time[next] - from_time) - start;
+}
+
+double window_average(const std::vector<double>& time, const std::vector<double>& value, double start, double stop) {
+    check_waveform(time, value, "window_average");
+    if (!(stop > start)) {
+        throw std::invalid_argument("window_average: stop must follow start");
+    }
+    check_window(time, start, stop, "window_average");
+    return integrate(time, value, start, stop) / (stop - start);
+}
+
+std::vector<Crossing> crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                double start, double stop) {
+    check_waveform(time, value, "crossings");
+    if (!(stop > start) || !std::isfinite(level)) {
+        throw std::invalid_argument("crossings: stop must follow start and the level be finite");
+    }
+    check_window(time, start, stop, "crossings");
+
+    // Count a sample exactly on the level with the side it leaves to
+    std::vector<Crossing> found;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (time[i] < start || time[i - 1] > stop) {
+            continue;
+        }
+        const bool below_before = value[i - 1] < level;
+        const bool below_after = value[i] < level;
+        if (below_before == below_after) {
+            continue;
+        }
+        const double fraction = (level - value[i - 1]) / (value[i] - value[i - 1]);
+        const double t = time[i - 1] + fraction * (time[i] - time[i - 1]);
+        if (t >= start && t <= stop) {
+            found.push_back({t, below_before});
+        }
+    }
+    return found;
 }
 
 std::vector<double> symbol_averaged_common_mode(const std::vector<double>& time,

@@ -12,11 +12,15 @@ namespace ribtx4 {
 // Symbol k (a level index 0..3 for -3, -1, +1, +3) occupies
 // [first_symbol_start + k*ui, first_symbol_start + (k+1)*ui). Eye e (0, 1, 2)
 // lies between levels e and e+1; at phase p its opening is the lowest sample
-// of the symbols of level e+1 less the highest sample of the symbols of level e.
-// Phases tied for the best go to the centre of their widest run, and each
-// width ends at the zero crossings interpolated between phases.
+// at first_symbol_start + (k + p)*ui of the symbols of level e+1 less the
+// highest of the symbols of level e. The phase runs from -1 to 2 UI, so it
+// continues into the neighbouring symbols and the figures do not depend on
+// where the latency puts the eye in the window; samples outside the waveform
+// are left out. Phases tied for the best go to the centre of their widest
+// run, and each width ends at the zero crossings, found by bisection. An eye
+// still open at either end of the sweep throws std::runtime_error.
 struct EyeResult {
-    double best_phase_ui = 0;           // phase within the UI that opens the smallest eye most
+    double best_phase_ui = 0;           // phase that opens the smallest eye most, reduced to 0..1
     std::array<double, 3> height_v{};   // each eye's opening at the best phase
     std::array<double, 3> width_ui{};   // each eye's phase range around the best phase with an opening above zero
     double height_v_min = 0;            // smallest of the three heights
@@ -35,6 +39,20 @@ double level_mismatch_ratio(const std::array<double, 4>& levels);
 // sample or the window is empty.
 double settling_time(const std::vector<double>& time, const std::vector<double>& value,
                      double start, double final_value, double tolerance);
+
+// Mean of the piecewise-linear waveform between start and stop. A window
+// outside the waveform or an empty one throws std::invalid_argument.
+double window_average(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
+
+// Times at which the waveform crosses level between start and stop,
+// interpolated, rising and falling alike. A window outside the waveform
+// throws std::invalid_argument.
+struct Crossing {
+    double time = 0;
+    bool rising = false;
+};
+std::vector<Crossing> crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                double start, double stop);
 
 // Common mode (p + n)/2 averaged over each symbol of a window of count symbols.
 std::vector<double> symbol_averaged_common_mode(const std::vector<double>& time,

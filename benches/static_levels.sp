@@ -1,0 +1,131 @@
+* Static levels of the four symbols
+
+* The header sets vdd, code_msb, code_lsb and code_comparator.
+
+* Supplies, bias and references
+vser vdd_ser 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+vaux vdd_aux 0 {vdd}
+iref vdd_drv iref 100u
+vref_top ref_top_source 0 1.025
+vref_bot ref_bot_source 0 0.775
+rref_top ref_top_source ref_top 50 $ output impedance of the reference buffer that the bench stands in for
+rref_bot ref_bot_source ref_bot 50 $ the same
+
+* Held symbol from the 4:1 mux outputs
+vdm dm_source 0 {vdd}
+vdmb dmb_source 0 0
+vdl dl_source 0 {vdd}
+vdlb dlb_source 0 0
+rdm dm_source dm 200
+rdmb dmb_source dmb 200
+rdl dl_source dl 200
+rdlb dlb_source dlb 200
+
+* Predrivers, two on the MSB bridge
+xpredriver_m0 dm dmb pa_m pb_m na_m nb_m vdd_ser 0 tx_predriver
+xpredriver_m1 dm dmb pa_m pb_m na_m nb_m vdd_ser 0 tx_predriver
+xpredriver_l dl dlb pa_l pb_l na_l nb_l vdd_ser 0 tx_predriver
+
+* Trim codes from the logic, through the standard-cell output resistance
+vtm4 tm4 0 {vdd*floor(code_msb/16)}
+vtm3 tm3 0 {vdd*(floor(code_msb/8) - 2*floor(code_msb/16))}
+vtm2 tm2 0 {vdd*(floor(code_msb/4) - 2*floor(code_msb/8))}
+vtm1 tm1 0 {vdd*(floor(code_msb/2) - 2*floor(code_msb/4))}
+vtm0 tm0 0 {vdd*(code_msb - 2*floor(code_msb/2))}
+vtl4 tl4 0 {vdd*floor(code_lsb/16)}
+vtl3 tl3 0 {vdd*(floor(code_lsb/8) - 2*floor(code_lsb/16))}
+vtl2 tl2 0 {vdd*(floor(code_lsb/4) - 2*floor(code_lsb/8))}
+vtl1 tl1 0 {vdd*(floor(code_lsb/2) - 2*floor(code_lsb/4))}
+vtl0 tl0 0 {vdd*(code_lsb - 2*floor(code_lsb/2))}
+vtc4 tc4 0 {vdd*floor(code_comparator/16)}
+vtc3 tc3 0 {vdd*(floor(code_comparator/8) - 2*floor(code_comparator/16))}
+vtc2 tc2 0 {vdd*(floor(code_comparator/4) - 2*floor(code_comparator/8))}
+vtc1 tc1 0 {vdd*(floor(code_comparator/2) - 2*floor(code_comparator/4))}
+vtc0 tc0 0 {vdd*(code_comparator - 2*floor(code_comparator/2))}
+rtm4 tm4 trim_m4 1k
+rtm3 tm3 trim_m3 1k
+rtm2 tm2 trim_m2 1k
+rtm1 tm1 trim_m1 1k
+rtm0 tm0 trim_m0 1k
+rtl4 tl4 trim_l4 1k
+rtl3 tl3 trim_l3 1k
+rtl2 tl2 trim_l2 1k
+rtl1 tl1 trim_l1 1k
+rtl0 tl0 trim_l0 1k
+rtc4 tc4 ctrim4 1k
+rtc3 tc3 ctrim3 1k
+rtc2 tc2 ctrim2 1k
+rtc1 tc1 ctrim1 1k
+rtc0 tc0 ctrim0 1k
+
+* Controls from the logic, comparator idle
+ven en_source 0 {vdd}
+vcomp_en comp_en_source 0 0
+vsel sel_source 0 0
+vneg neg_source 0 0
+vswap swap_source 0 0
+vshort short_source 0 0
+vclk clk_source 0 0
+ren en_source en 1k
+rcomp_en comp_en_source comp_en 1k
+rsel sel_source sel 1k
+rneg neg_source neg 1k
+rswap swap_source swap 1k
+rshort short_source short 1k
+rclk clk_source clk 1k
+
+* Output stage, ladder and comparator
+xdriver pa_m pb_m na_m nb_m pa_l pb_l na_l nb_l
++ trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
++ en iref tc padp padn vdd_drv 0 tx_driver
+xladder ref_top ref_bot t1p t3p tc t3n t1n 0 tx_ladder
+xcomparator padp padn t1p t1n t3p t3n tc comp_en sel neg swap short
++ ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 clk comp_out vdd_aux 0 tx_comparator
+ccomp_out comp_out 0 5f
+
+* Pads, channel and far end
+.include ../channel/flex_channel.spice
+cpadp padp 0 200f
+cpadn padn 0 200f
+xchannel padp padn farp farn flex_channel
+cfarp farp 0 200f
+cfarn farn 0 200f
+rfar farp farn 100
+
+.control
+setplot new
+set keep = $curplot
+let supply = @vser[dc]
+let index = 0
+
+* Operating point of each symbol
+while index < 4
+  let high_msb = supply*floor(index/2)
+  let low_msb = supply - high_msb
+  let high_lsb = supply*(index - 2*floor(index/2))
+  let low_lsb = supply - high_lsb
+  alter vdm dc = $&high_msb
+  alter vdmb dc = $&low_msb
+  alter vdl dc = $&high_lsb
+  alter vdlb dc = $&low_lsb
+  op
+  set run = $curplot
+  setplot $keep
+  let near = {$run}.v(padp) - {$run}.v(padn)
+  let far = {$run}.v(farp) - {$run}.v(farn)
+  let common = ({$run}.v(padp) + {$run}.v(padn))/2
+  let line_drop = ({$run}.v(padp) - {$run}.v(farp) + {$run}.v(farn) - {$run}.v(padn))/2
+  destroy $run
+  echo "near_level_$&index = $&near"
+  echo "far_level_$&index = $&far"
+  echo "near_common_$&index = $&common"
+  let index = index + 1
+end
+
+* DC resistance of one channel line, from the far-end current of the outer positive level
+let line_ohm = line_drop/(far/100)
+echo "channel_line_ohm = $&line_ohm"
+.endc
+
+.end

@@ -1,0 +1,122 @@
+* Enable and code-step transients of the output stage
+
+* The header sets vdd. Both codes start at 16 with the outer positive symbol held.
+*   20 ns    enable rises
+*   170 ns   common code 16 to 24 (MSB and LSB codes together)
+*   320 ns   common code 24 to 16
+*   470 ns   common code 16 to 17
+*   620 ns   common code back to 16, symbol to inner positive
+*   770 ns   LSB code 16 to 24
+*   920 ns   LSB code 24 to 16
+*   1070 ns  LSB code 16 to 17
+*   1220 ns  end
+* The lane program reads the steps at these times, so change both together.
+.param edge = 100p
+
+* Supplies, bias and references
+vser vdd_ser 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+vaux vdd_aux 0 {vdd}
+iref vdd_drv iref 100u
+vref_top ref_top_source 0 1.025
+vref_bot ref_bot_source 0 0.775
+rref_top ref_top_source ref_top 50 $ output impedance of the reference buffer that the bench stands in for
+rref_bot ref_bot_source ref_bot 50 $ the same
+
+* Held symbol from the 4:1 mux outputs, outer positive then inner positive
+vdm dm_source 0 {vdd}
+vdmb dmb_source 0 0
+vdl dl_source 0 pwl(0 {vdd} 620n {vdd} {620n + edge} 0)
+vdlb dlb_source 0 pwl(0 0 620n 0 {620n + edge} {vdd})
+rdm dm_source dm 200
+rdmb dmb_source dmb 200
+rdl dl_source dl 200
+rdlb dlb_source dlb 200
+
+* Predrivers, two on the MSB bridge
+xpredriver_m0 dm dmb pa_m pb_m na_m nb_m vdd_ser 0 tx_predriver
+xpredriver_m1 dm dmb pa_m pb_m na_m nb_m vdd_ser 0 tx_predriver
+xpredriver_l dl dlb pa_l pb_l na_l nb_l vdd_ser 0 tx_predriver
+
+* Trim codes from the logic, through the standard-cell output resistance
+* Code 16 is bit 4 alone, code 24 adds bit 3 and code 17 adds bit 0.
+vtm4 tm4 0 {vdd}
+vtm3 tm3 0 pwl(0 0 170n 0 {170n + edge} {vdd} 320n {vdd} {320n + edge} 0)
+vtm2 tm2 0 0
+vtm1 tm1 0 0
+vtm0 tm0 0 pwl(0 0 470n 0 {470n + edge} {vdd} 620n {vdd} {620n + edge} 0)
+vtl4 tl4 0 {vdd}
+vtl3 tl3 0 pwl(0 0 170n 0 {170n + edge} {vdd} 320n {vdd} {320n + edge} 0
++ 770n 0 {770n + edge} {vdd} 920n {vdd} {920n + edge} 0)
+vtl2 tl2 0 0
+vtl1 tl1 0 0
+vtl0 tl0 0 pwl(0 0 470n 0 {470n + edge} {vdd} 620n {vdd} {620n + edge} 0
++ 1070n 0 {1070n + edge} {vdd})
+rtm4 tm4 trim_m4 1k
+rtm3 tm3 trim_m3 1k
+rtm2 tm2 trim_m2 1k
+rtm1 tm1 trim_m1 1k
+rtm0 tm0 trim_m0 1k
+rtl4 tl4 trim_l4 1k
+rtl3 tl3 trim_l3 1k
+rtl2 tl2 trim_l2 1k
+rtl1 tl1 trim_l1 1k
+rtl0 tl0 trim_l0 1k
+
+* Enable, and the comparator on the pads as during training, clock low
+ven en_source 0 pwl(0 0 20n 0 {20n + edge} {vdd})
+vcomp_en comp_en_source 0 {vdd}
+vsel sel_source 0 0
+vneg neg_source 0 0
+vswap swap_source 0 0
+vshort short_source 0 0
+vclk clk_source 0 0
+vtc4 tc4 0 {vdd}
+vtc3 tc3 0 0
+vtc2 tc2 0 0
+vtc1 tc1 0 0
+vtc0 tc0 0 0
+ren en_source en 1k
+rcomp_en comp_en_source comp_en 1k
+rsel sel_source sel 1k
+rneg neg_source neg 1k
+rswap swap_source swap 1k
+rshort short_source short 1k
+rclk clk_source clk 1k
+rtc4 tc4 ctrim4 1k
+rtc3 tc3 ctrim3 1k
+rtc2 tc2 ctrim2 1k
+rtc1 tc1 ctrim1 1k
+rtc0 tc0 ctrim0 1k
+
+* Output stage, ladder and comparator
+xdriver pa_m pb_m na_m nb_m pa_l pb_l na_l nb_l
++ trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
++ en iref tc padp padn vdd_drv 0 tx_driver
+xladder ref_top ref_bot t1p t3p tc t3n t1n 0 tx_ladder
+xcomparator padp padn t1p t1n t3p t3n tc comp_en sel neg swap short
++ ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 clk comp_out vdd_aux 0 tx_comparator
+ccomp_out comp_out 0 5f
+
+* Pads, channel and far end
+.include ../channel/flex_channel.spice
+cpadp padp 0 200f
+cpadn padn 0 200f
+xchannel padp padn farp farn flex_channel
+cfarp farp 0 200f
+cfarn farn 0 200f
+rfar farp farn 100
+
+* Gear integration, because trapezoidal ringing at 1 ns steps puts 0.1 mV of noise on the
+* levels, half of the 0.2 mV band that the settling is measured to.
+.option method=gear
+
+.control
+* Transient, written to train_steps.raw in the run folder
+save v(padp) v(padn) v(tc) v(farp) v(farn) v(en)
+tran 1n 1220n
+write train_steps.raw v(padp) v(padn) v(tc) v(farp) v(farn) v(en)
+rusage time
+.endc
+
+.end

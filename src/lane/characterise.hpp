@@ -1,0 +1,71 @@
+// Block characterisation for the model
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "lane/spice.hpp"
+#include "model/figures.hpp"
+
+namespace ribtx4 {
+
+struct Codes {
+    int msb = 16;
+    int lsb = 16;
+    int comparator = 16;
+};
+
+struct StaticLevels {
+    std::array<double, 4> near_v{};
+    std::array<double, 4> far_v{};
+    std::array<double, 4> near_common_v{};
+    double channel_line_ohm = 0;
+};
+
+// Settling of one code step of train_steps
+struct StepSettling {
+    std::string name;
+    double settle_s = 0;
+    double immediate_fraction = 0;
+    double diff_tau_s = 0;
+    double common_kick_v_per_code = 0;
+    double common_tau_s = 0;
+};
+
+struct StepFigures {
+    model::Lag lag;
+    double enable_settle_s = 0;
+    std::vector<StepSettling> steps;
+};
+
+constexpr double word_clock_s = 8e-9;
+constexpr double unit_interval_s = 0.5e-9;
+
+// Clock-to-output of the logic's 250 MHz stage at the corner's process
+double logic_clock_to_output(const std::string& process);
+
+// Header parameters of the codes
+Parameters code_parameters(const Codes& codes);
+
+// benches/static_levels.sp at the codes
+StaticLevels static_levels(Simulator& simulator, const Codes& codes, const std::string& name);
+
+// benches/train_levels.sp: level tables and taps
+void train_levels(Simulator& simulator, double channel_line_ohm, model::BlockFigures& figures);
+
+// benches/comparator.sp: the comparator's table
+void comparator(Simulator& simulator, model::BlockFigures& figures);
+
+// The comparator table from the bench's printed figures, in its units (mV, ns)
+model::Comparator comparator_table(const std::map<std::string, double>& printed);
+
+// benches/train_steps.sp: enable settling, code-step lag and its settling
+StepFigures train_steps(Simulator& simulator, double common_mode_gain_per_v);
+StepFigures analyse_train_steps(const std::string& raw_path, double common_mode_gain_per_v);
+
+// benches/lane_steps.sp and benches/lane_windows.sp at the codes: the eye part
+void eye_steps(Simulator& simulator, const Codes& codes, double tco_s, model::BlockFigures& figures);
+
+}  // namespace ribtx4
