@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/tx_datapath.sv rtl/tx_datapath_cosim.sv
 
-.PHONY: all programs rtl test signoff check lane channel-plot logic-bench logic-cases crossed-corners clean
+.PHONY: all programs rtl test signoff check lane plots channel-plot logic-bench logic-cases crossed-corners clean
 
 all: programs rtl
 
@@ -36,6 +36,13 @@ check: test signoff
 # Lane at the typical corner, with its eye plot
 lane: all
 	scripts/lane.sh $(BUILD)/lane
+
+# Plots from a whole signoff run of signoff/ribtx4.toml
+SIGNOFF_RUN ?= $(BUILD)/signoff/ribtx4/spec
+plots:
+	gnuplot -e "data='$(SIGNOFF_RUN)/lane/tt/eye.dat'; out='doc/eye_tt.png'; label='Far-end eye at tt, schematic, bench lane of signoff run'" doc/plots/eye.gp
+	gnuplot -e "data='$(SIGNOFF_RUN)/lane/ss_cold/eye.dat'; out='doc/eye_ss_cold.png'; label='Far-end eye at ss_cold, schematic, bench lane of signoff run'" doc/plots/eye.gp
+	gnuplot -e "data='$(SIGNOFF_RUN)/train/tt/training.csv'; out='doc/training_tt.png'; label='Training at tt, model with the Verilated logic, bench train of signoff run'" doc/plots/training.gp
 
 # Logic bench: training cases closed around the model, and the Icarus reset test
 logic-bench: programs

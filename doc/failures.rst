@@ -121,6 +121,32 @@ Pair gain mismatch at the outer taps
 Lane program
 ------------
 
+Slow operating points in the level sweeps
+  Every operating point of the code sweeps fell back to gmin stepping, at about
+  200 Newton iterations a point, because the node between an off trim-segment
+  switch and its mirror device is held only by leakage. With the channel and
+  the comparator in the deck (about 2,700 equations) a point took 1.5 s instead
+  of 0.3 s. The sweeps (benches/train_levels.sp) put the channel's measured DC
+  line resistance in place of the channel and leave the comparator out, both
+  exact at DC, while benches/static_levels.sp still runs both whole.
+
+Numerical ringing read as slow settling
+  Trapezoidal integration at 1 to 2 ns steps put 0.1 to 0.3 mV of ringing on
+  the levels of the code-step transient, which read as 148 ns of settling
+  instead of 22 ns. benches/train_steps.sp integrates with Gear at 1 ns, which
+  agrees with a trapezoidal run at 0.5 ns.
+
+Deck parameters written as zero
+  std::to_string wrote tco and stop as 0.000000, so the lane transient ran to
+  0 s. Parameters are written with every significant digit.
+
+Lane bench longer than its share of CI
+  Run one deck after another, the lane's characterisation took about 550 CPU
+  seconds before its 100 ns transient could start. The characterisation decks
+  and the eye decks now run side by side with the decks that do not need
+  their results, each ngspice on one thread, so the lane waits only for the
+  comparator bench.
+
 Comparator clocked too soon after swap
   The search first clocked the comparator 0.3 ns after swap changed, with a
   0.45 ns reset phase. The swap-high decision repeated the swap-low one and
@@ -142,6 +168,37 @@ Swap-high decisions stuck after a comparator revision
 Training trials capped at 5 ps steps
   A print step of 5 ps also capped the internal step, and one decision took 18
   s. The trials use a 50 ps step, with the same decisions, in 4.7 s.
+
+Training
+--------
+
+Outer level low after training with noise
+  On the model's tables from equations at ss_cold with 0.5 mV of noise (seed
+  1) the logic kept codes 7 and 5 against the nearest pair 8 and 8, with the
+  outer level 7.7 mV low and a level-mismatch ratio of 0.950. Each trip code
+  is the lower code of the pair between which the decision flips, and there is
+  one refinement pass, after which the LSB retrim moves the outer level by a
+  third of a step a code. No fix is made, because a second pass changes the
+  training plan and its time-out budget. The logic bench judges these cases
+  on reaching TRAINED without a flag, and prints their ratio.
+
+Half of W does not mis-trim
+  The plan expects training with half of the wait W to mis-trim. On every lag
+  table that the full W covers (78 tried at the four corners) a one-code
+  tracking step settles to within 0.4 mV by half of W, and the refinement
+  absorbs it. The logic-bench case slow_steps_half_wait_tt stays in as a
+  listed miss, and slow_steps_half_wait_flagged_tt shows that the model flags
+  the settling against half of W.
+
+Per-state offset cases sized without the logic's rounding
+  The first cases at each corner's absorbable limit raised range_error,
+  because they ignored the integer trip codes. The case generator follows the
+  logic's trip convention, and the limits are 14.25 mV at tt, 5.91 at ss_hot,
+  11.81 at ss_cold and 17.63 at ff_cold.
+
+Wait parameters hidden by Verilator
+  Public parameters kept tx_logic from being inlined, so the model could not
+  read W and Wc where it looked. The logic is verilated with --flatten.
 
 Data path
 ---------
@@ -184,6 +241,13 @@ Stopband near 16 GHz
 
 Measurements
 ------------
+
+Eye width cut at the analysis window's edge
+  The width search wrapped from phase 0 to the end of the same symbol instead
+  of moving into the neighbouring symbol, so an eye that straddled the
+  window's start was cut and the width followed the latency. The phase now
+  runs from -1 to 2 UI into the neighbouring symbols, and a width still open at
+  the end of the sweep fails.
 
 An eye test sampled inside an edge
   A test with one symbol of ISI measured 0.178 V where 0.14 V was expected,

@@ -254,11 +254,11 @@ void comparator(Simulator& simulator, model::BlockFigures& figures)
     figures.comparator = comparator_table(Simulator::values(simulator.run_deck("comparator", "comparator.sp", {})));
 }
 
-StepFigures train_steps(Simulator& simulator, double common_mode_gain_per_v)
+void run_train_steps(Simulator& simulator)
 {
     simulator.run_deck("train_steps", "train_steps.sp", {});
-    return analyse_train_steps(simulator.path("train_steps.raw"), common_mode_gain_per_v);
 }
+
 
 StepFigures analyse_train_steps(const std::string& file, double common_mode_gain_per_v)
 {

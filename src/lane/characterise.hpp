@@ -62,7 +62,7 @@ void comparator(Simulator& simulator, model::BlockFigures& figures);
 model::Comparator comparator_table(const std::map<std::string, double>& printed);
 
 // benches/train_steps.sp: enable settling, code-step lag and its settling
-StepFigures train_steps(Simulator& simulator, double common_mode_gain_per_v);
+void run_train_steps(Simulator& simulator);
 StepFigures analyse_train_steps(const std::string& raw_path, double common_mode_gain_per_v);
 
 // benches/lane_steps.sp and benches/lane_windows.sp at the codes: the eye part

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <stdexcept>
 
 #include "measure/measure.hpp"
@@ -69,8 +70,8 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
                      const std::array<double, 4>& far_levels)
 {
     LaneFigures figures;
-    std::cout << "lane: transient of " << stop_s * 1e9 << " ns at codes " << codes.msb << " and " << codes.lsb
-              << " (schematic)\n";
+    simulator.say("transient of " + std::to_string(static_cast<int>(std::lround(stop_s * 1e9))) + " ns at codes " +
+                  std::to_string(codes.msb) + " and " + std::to_string(codes.lsb) + " (schematic)");
 
     // The co-simulation finds the compiled data path by a lower-case name in the run folder
     const std::filesystem::path compiled = std::filesystem::path(corner.root) / "build/rtl/tx_datapath.vvp";
@@ -80,15 +81,14 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
     std::filesystem::remove(link);
     std::filesystem::create_symlink(compiled, link);
 
-    const double cpu_before = simulator.cpu_seconds();
     Parameters parameters = code_parameters(codes);
     parameters.push_back({"tco", spice_number(logic_clock_to_output(corner.process))});
     parameters.push_back({"stop", spice_number(stop_s)});
     simulator.run_deck("lane", "lane.sp", parameters);
     const double bits_simulated = 2 * stop_s / unit_interval_s;
-    figures.cpu_seconds_per_bit = (simulator.cpu_seconds() - cpu_before) / bits_simulated;
+    figures.cpu_seconds_per_bit = simulator.deck_cpu_seconds("lane") / bits_simulated;
 
-    std::cout << "lane: reading the waveforms\n";
+    simulator.say("reading the waveforms");
     const auto plots = read_raw(simulator.path("lane.raw"));
     if (plots.empty())
         throw std::runtime_error("the lane's raw file holds no plot");
@@ -122,8 +122,10 @@ LaneFigures run_lane(Simulator& simulator, const Corner& corner, const Codes& co
     }
     figures.bit_errors = best.errors;
     figures.bits_compared = best.compared;
-    std::cout << "lane: " << best.compared << " bits checked after a latency of " << best.lag << " bits, "
-              << best.errors << " in error, sampled at " << figures.sampling_phase_ui << " UI\n";
+    std::ostringstream checked;
+    checked << best.compared << " bits checked after a latency of " << best.lag << " bits, " << best.errors
+            << " in error, sampled at " << figures.sampling_phase_ui << " UI";
+    simulator.say(checked.str());
 
     // Symbols sent, from the first whole PRBS symbol of window 0 in the analysis window on
     // The data path starts its PRBS at a word boundary, so symbol n of the sequence leaves in

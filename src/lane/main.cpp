@@ -1,5 +1,6 @@
 // ribtx4 lane program
 #include <cmath>
+#include <future>
 #include <iostream>
 #include <string>
 
@@ -58,11 +59,19 @@ int main(int argc, char** argv)
                          (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed);
         figures.corner = corner.name;
         figures.word_clock_s = word_clock_s;
+        // Run the characterisation decks side by side, each ngspice on one thread
         Codes middle;
-        const StaticLevels untrimmed = static_levels(simulator, middle, "static_levels_untrimmed");
-        train_levels(simulator, untrimmed.channel_line_ohm, figures);
+        auto levels_run = std::async(std::launch::async, [&] {
+            const StaticLevels untrimmed = static_levels(simulator, middle, "static_levels_untrimmed");
+            train_levels(simulator, untrimmed.channel_line_ohm, figures);
+            return untrimmed;
+        });
+        auto steps_run = std::async(std::launch::async, [&] { run_train_steps(simulator); });
         comparator(simulator, figures);
-        const StepFigures steps = train_steps(simulator, figures.comparator.common_mode_gain_per_v);
+        steps_run.get();
+        const StaticLevels untrimmed = levels_run.get();
+        const StepFigures steps =
+            analyse_train_steps(simulator.path("train_steps.raw"), figures.comparator.common_mode_gain_per_v);
         figures.lag = steps.lag;
         figures.wake.enable_settle_s = steps.enable_settle_s;
         for (const auto& step : steps.steps)
@@ -129,13 +138,14 @@ int main(int argc, char** argv)
             return 0;
         }
 
-        // Level steps and serializer windows at the trained codes, for the model's eye
-        eye_steps(simulator, codes, logic_clock_to_output(corner.process), figures);
-        model::write_figures(figures, figures_path);
-        std::cout << "lane: block figures with the eye part written to " << figures_path << "\n";
-
-        // Transistor lane, then the model on the same symbols
+        // Level steps and serializer windows for the model's eye, beside the transistor lane
+        auto eye_run = std::async(std::launch::async, [&] {
+            eye_steps(simulator, codes, logic_clock_to_output(corner.process), figures);
+            model::write_figures(figures, figures_path);
+            simulator.say("block figures with the eye part written to " + figures_path);
+        });
         const LaneFigures lane = run_lane(simulator, corner, codes, levels.far_v);
+        eye_run.get();
         std::cout << "# schematic\n"
                   << "bit_errors = " << lane.bit_errors << "\n"
                   << "bits_compared = " << lane.bits_compared << "\n"

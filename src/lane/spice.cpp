@@ -1,6 +1,7 @@
 // ngspice runner
 #include "lane/spice.hpp"
 
+#include <spawn.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -12,6 +13,8 @@
 #include <regex>
 #include <sstream>
 #include <stdexcept>
+
+extern char** environ;
 
 namespace ribtx4 {
 
@@ -38,11 +41,20 @@ std::string read_text(const std::string& path)
     return text.str();
 }
 
-double child_cpu_seconds()
+// Runs a shell command and waits for it alone, so that decks run side by side keep their own CPU time
+int run_command(const std::string& command, double& cpu_seconds)
 {
+    const char* arguments[] = {"sh", "-c", command.c_str(), nullptr};
+    pid_t child = 0;
+    if (posix_spawn(&child, "/bin/sh", nullptr, nullptr, const_cast<char**>(arguments), environ) != 0)
+        return -1;
+    int status = 0;
     rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    if (wait4(child, &status, 0, &usage) != child)
+        return -1;
+    cpu_seconds = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                  1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    return status;
 }
 
 }  // namespace
@@ -83,7 +95,7 @@ std::string Simulator::run_deck(const std::string& name, const std::string& deck
     const std::string source = corner_.root + "/benches/" + deck;
     const std::string run_file = path(name + ".sp");
     const std::string log = path(name + ".log");
-    std::cout << program_ << ": " << name << " (benches/" << deck << ") started\n";
+    say(name + " (benches/" + deck + ") started");
 
     // Copy the deck without its own models, leaf cells and end
     // The corner's header and netlist stand in for them, as when signoff runs a deck bench, so a
@@ -139,11 +151,14 @@ std::string Simulator::run_deck(const std::string& name, const std::string& deck
 
     // Run ngspice with its own log, so that its lines never reach signoff's reading of this program
     const std::string command = "cd '" + corner_.folder + "' && ngspice -b '" + run_file + "' > '" + log + "' 2>&1";
-    const double before = child_cpu_seconds();
-    const int status = std::system(command.c_str());
-    const double spent = child_cpu_seconds() - before;
-    cpu_seconds_ += spent;
-    ++runs_;
+    double spent = 0;
+    const int status = run_command(command, spent);
+    {
+        const std::lock_guard<std::mutex> hold(mutex_);
+        cpu_seconds_ += spent;
+        deck_cpu_seconds_[name] = spent;
+        ++runs_;
+    }
 
     const std::string text = read_text(log);
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
@@ -154,8 +169,35 @@ std::string Simulator::run_deck(const std::string& name, const std::string& deck
         throw std::runtime_error("ngspice reported an error on " + name + ", see " + log);
     std::ostringstream seconds;
     seconds << std::fixed << std::setprecision(1) << spent;
-    std::cout << program_ << ": " << name << " finished, " << seconds.str() << " CPU s\n";
+    say(name + " finished, " + seconds.str() + " CPU s");
     return text;
+}
+
+void Simulator::say(const std::string& line)
+{
+    const std::lock_guard<std::mutex> hold(mutex_);
+    std::cout << program_ << ": " << line << std::endl;
+}
+
+double Simulator::cpu_seconds() const
+{
+    const std::lock_guard<std::mutex> hold(mutex_);
+    return cpu_seconds_;
+}
+
+double Simulator::deck_cpu_seconds(const std::string& name) const
+{
+    const std::lock_guard<std::mutex> hold(mutex_);
+    const auto found = deck_cpu_seconds_.find(name);
+    if (found == deck_cpu_seconds_.end())
+        throw std::runtime_error("no run named " + name + " has finished");
+    return found->second;
+}
+
+int Simulator::runs() const
+{
+    const std::lock_guard<std::mutex> hold(mutex_);
+    return runs_;
 }
 
 std::map<std::string, double> Simulator::values(const std::string& log)

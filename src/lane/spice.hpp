@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <mutex>
 #include <string>
 #include <utility>
 #include <vector>
@@ -30,6 +31,7 @@ std::string spice_number(double value);
 using Parameters = std::vector<std::pair<std::string, std::string>>;
 
 // Runs decks in the corner's folder, one ngspice process a deck, one thread each.
+// Decks of different names may run side by side from several threads.
 class Simulator {
 public:
     explicit Simulator(const Corner& corner, std::string program) : corner_(corner), program_(std::move(program)) {}
@@ -46,14 +48,20 @@ public:
 
     // Path of a file that a deck wrote in the run folder
     std::string path(const std::string& file) const;
-    double cpu_seconds() const { return cpu_seconds_; }
+    double cpu_seconds() const;
+    double deck_cpu_seconds(const std::string& name) const;
     double vdd() const { return corner_.vdd; }
-    int runs() const { return runs_; }
+    int runs() const;
+
+    // Prints one progress line, whole, under the program's name
+    void say(const std::string& line);
 
 private:
+    mutable std::mutex mutex_;
     const Corner& corner_;
     std::string program_;
     double cpu_seconds_ = 0;
+    std::map<std::string, double> deck_cpu_seconds_;
     int runs_ = 0;
 };
 
