@@ -2,136 +2,133 @@
 
 .subckt tx_comparator inp inn r1p r1n r3p r3n rc en sel neg swap short trim4 trim3 trim2 trim1 trim0 clk out vdd vss
 
-* Control decode
+* Control inverters
 xen_inv en enb vdd vss tx_comparator_inv
 xshort_inv short shortb vdd vss tx_comparator_inv
 xswap_inv swap swapb vdd vss tx_comparator_inv
 xsel_inv sel selb vdd vss tx_comparator_inv
 xneg_inv neg negb vdd vss tx_comparator_inv
+xactive_gate enb short active vdd vss tx_comparator_nor2
+
+* Clock phases
+* The top plates are released one gate after the clock rises. Two gates later one edge opens
+* the track switches and closes the compare switches. Two slow stages later the preamplifier's
+* outputs are let go, and two more later the latch fires.
+xclk_inv clk clkb vdd vss tx_comparator_inv
+xrelease_gate clk enb release vdd vss tx_comparator_nor2
+xrelease_inv release releaseb vdd vss tx_comparator_inv
+xcompare_inv clkb compare vdd vss tx_comparator_inv
+xtrack_pass clkb track vdd vss vdd vss tx_comparator_pass
+xsettle_inv1 compare settle1 vdd vss tx_comparator_inv_slow
+xsettle_inv2 settle1 settle2 vdd vss tx_comparator_inv_slow
+xsettle_inv3 settle2 settle3 vdd vss tx_comparator_inv_slow
+xsettle_inv4 settle3 settle vdd vss tx_comparator_inv_slow
+xfire_gate settle clk fireb vdd vss tx_comparator_nand2
+xfire_buf fireb fire vdd vss tx_comparator_inv_strong
 
 * Switch enables
-* Swap exchanges the pad pair and the reference pair between the two device pairs, which
-* reverses the decision and also cancels the pairs' gain mismatch in the averaged decision.
-xpad_dec enb short swap pad vdd vss tx_comparator_nor3
-xpad_inv pad padb vdd vss tx_comparator_inv
-xpadx_dec enb short swapb padx vdd vss tx_comparator_nor3
-xpadx_inv padx padxb vdd vss tx_comparator_inv
-xouter_dec short swap sel neg outer vdd vss tx_comparator_nor4
-xouter_inv outer outerb vdd vss tx_comparator_inv
-xouterneg_dec short swap sel negb outerneg vdd vss tx_comparator_nor4
-xouterneg_inv outerneg outernegb vdd vss tx_comparator_inv
-xinner_dec short swap selb neg inner vdd vss tx_comparator_nor4
-xinner_inv inner innerb vdd vss tx_comparator_inv
-xinnerneg_dec short swap selb negb innerneg vdd vss tx_comparator_nor4
-xinnerneg_inv innerneg innernegb vdd vss tx_comparator_inv
-xouterx_dec short swapb sel neg outerx vdd vss tx_comparator_nor4
-xouterx_inv outerx outerxb vdd vss tx_comparator_inv
-xouternegx_dec short swapb sel negb outernegx vdd vss tx_comparator_nor4
-xouternegx_inv outernegx outernegxb vdd vss tx_comparator_inv
-xinnerx_dec short swapb selb neg innerx vdd vss tx_comparator_nor4
-xinnerx_inv innerx innerxb vdd vss tx_comparator_inv
-xinnernegx_dec short swapb selb negb innernegx vdd vss tx_comparator_nor4
-xinnernegx_inv innernegx innernegxb vdd vss tx_comparator_inv
+* The reference is tracked and the pads are sampled at compare. Swap crosses both the pad pair
+* and the reference pair, which reverses the signal on the plates but not the comparator's own
+* offset, so the offset cancels in the mean of the two states.
+* One input of the reference gate is tied high so that its delay matches the pad gates'.
+xref_gate track active vdd ref_onb vdd vss tx_comparator_nand3
+xref_inv ref_onb ref_on vdd vss tx_comparator_inv_switch
+xstraight_gate compare active swapb straight_onb vdd vss tx_comparator_nand3
+xstraight_inv straight_onb straight_on vdd vss tx_comparator_inv_switch
+xcrossed_gate compare active swap crossed_onb vdd vss tx_comparator_nand3
+xcrossed_inv crossed_onb crossed_on vdd vss tx_comparator_inv_switch
+xcentre_gate enb shortb centre_on vdd vss tx_comparator_nor2
+xcentre_inv centre_on centre_onb vdd vss tx_comparator_inv
+xcross_keep neg cross swapb swap vdd vss tx_comparator_pass
+xcross_flip negb cross swap swapb vdd vss tx_comparator_pass
+xcrossb_keep negb crossb swapb swap vdd vss tx_comparator_pass
+xcrossb_flip neg crossb swap swapb vdd vss tx_comparator_pass
 
-* Gates of the first pair: pads, or the reference when swapped
-xga_pad inp gate_a pad padb vdd vss tx_comparator_tg
-xga_outer r1p gate_a outerx outerxb vdd vss tx_comparator_tg
-xga_outerneg r1n gate_a outernegx outernegxb vdd vss tx_comparator_tg
-xga_inner r3p gate_a innerx innerxb vdd vss tx_comparator_tg
-xga_innerneg r3n gate_a innernegx innernegxb vdd vss tx_comparator_tg
-xga_short rc gate_a short shortb vdd vss tx_comparator_tg
-xgb_pad inn gate_b pad padb vdd vss tx_comparator_tg
-xgb_outer r1n gate_b outerx outerxb vdd vss tx_comparator_tg
-xgb_outerneg r1p gate_b outernegx outernegxb vdd vss tx_comparator_tg
-xgb_inner r3n gate_b innerx innerxb vdd vss tx_comparator_tg
-xgb_innerneg r3p gate_b innernegx innernegxb vdd vss tx_comparator_tg
-xgb_short rc gate_b short shortb vdd vss tx_comparator_tg
+* Reference sign and tap
+xouter_pp r1p outer_p crossb cross vss tx_comparator_switch_large
+xouter_pn r1n outer_p cross crossb vss tx_comparator_switch_large
+xouter_nn r1n outer_n crossb cross vss tx_comparator_switch_large
+xouter_np r1p outer_n cross crossb vss tx_comparator_switch_large
+xinner_pp r3p inner_p crossb cross vss tx_comparator_switch_large
+xinner_pn r3n inner_p cross crossb vss tx_comparator_switch_large
+xinner_nn r3n inner_n crossb cross vss tx_comparator_switch_large
+xinner_np r3p inner_n cross crossb vss tx_comparator_switch_large
+xselect_po outer_p ref_p selb sel vss tx_comparator_switch_large
+xselect_pi inner_p ref_p sel selb vss tx_comparator_switch_large
+xselect_no outer_n ref_n selb sel vss tx_comparator_switch_large
+xselect_ni inner_n ref_n sel selb vss tx_comparator_switch_large
 
-* Gates of the second pair: the reference, or the pads when swapped
-xgc_pad inp gate_c padx padxb vdd vss tx_comparator_tg
-xgc_outer r1p gate_c outer outerb vdd vss tx_comparator_tg
-xgc_outerneg r1n gate_c outerneg outernegb vdd vss tx_comparator_tg
-xgc_inner r3p gate_c inner innerb vdd vss tx_comparator_tg
-xgc_innerneg r3n gate_c innerneg innernegb vdd vss tx_comparator_tg
-xgc_short rc gate_c short shortb vdd vss tx_comparator_tg
-xgd_pad inn gate_d padx padxb vdd vss tx_comparator_tg
-xgd_outer r1n gate_d outer outerb vdd vss tx_comparator_tg
-xgd_outerneg r1p gate_d outerneg outernegb vdd vss tx_comparator_tg
-xgd_inner r3n gate_d inner innerb vdd vss tx_comparator_tg
-xgd_innerneg r3p gate_d innerneg innernegb vdd vss tx_comparator_tg
-xgd_short rc gate_d short shortb vdd vss tx_comparator_tg
+* Bottom plate switches
+xref_p ref_p plate_p ref_on ref_onb vss tx_comparator_switch
+xref_n ref_n plate_n ref_on ref_onb vss tx_comparator_switch
+xstraight_p inp plate_p straight_on straight_onb vss tx_comparator_switch
+xstraight_n inn plate_n straight_on straight_onb vss tx_comparator_switch
+xcrossed_p inn plate_p crossed_on crossed_onb vss tx_comparator_switch
+xcrossed_n inp plate_n crossed_on crossed_onb vss tx_comparator_switch
+xcentre_p rc plate_p centre_on centre_onb vss tx_comparator_switch
+xcentre_n rc plate_n centre_on centre_onb vss tx_comparator_switch
 
-* Gate holding capacitors
-xhold_a gate_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xhold_b gate_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xhold_c gate_c vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xhold_d gate_d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+* Sampling capacitors and top plates
+xsample_p plate_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, about twice the gate node, kT/C 0.3 mV at the input
+xsample_n plate_n gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xsample_p
+xtop_p rc gate_p release releaseb vss tx_comparator_release
+xtop_n rc gate_n release releaseb vss tx_comparator_release
 
-* Clock buffer
-xclk_inv clk clkb vdd vss tx_comparator_inv
-xclk_buf clkb clk_on vdd vss tx_comparator_inv_strong
+* Bias
+xbias_switch bias_feed enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the bias while en is low
+xbias_res bias_feed bias vss sky130_fd_pr__res_high_po w=0.35 l=69 $ 65 kohm, 17 to 20 uA into the mirror
+xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 mult=48 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 48 trim units, so every current is a set multiple of one unit
 
-* StrongARM
-xtail tail clk_on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the pair sources down within 20 ps
-xpair_a drain_p gate_a tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2 for 2 mV of threshold spread, lvt for overdrive at 0.9 V
-xpair_b drain_n gate_b tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpair_a
-xpair_c drain_n gate_c tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the first pair, so the pairs subtract at any common mode
-xpair_d drain_p gate_d tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpair_c
-xlatch_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates in 50 ps with the input drains
-xlatch_nn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_np
-xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the losing side back to vdd
-xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_pp
-xreset_lp latch_p clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within the 2 ns low phase
-xreset_ln latch_n clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xreset_lp
-xreset_dp drain_p clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the drains so no decision carries over
-xreset_dn drain_n clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xreset_dp
+* Preamplifier
+* The latch's kick reaches the sampled gates only through this stage and its cascodes, so the
+* gates see almost none of it whatever the plates' switches are doing.
+xpre_tail pre_source bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 mult=192 m=192 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 60 to 80 uA, four times the reference's units at a lower drain voltage
+xpre_p cascode_n gate_p pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, its offset well inside the trim range, gate small beside the sampling capacitor
+xpre_n cascode_p gate_n pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpre_p
+xcascode_p stage_p vdd cascode_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the pair's drain near 1.1 V against the latch's kick
+xcascode_n stage_n vdd cascode_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xcascode_p
+xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, gain about 3.5 with a pole above 1 GHz
+xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=0.69 l=20 $ matches xload_p
+* The stage nodes are held together until the plates have settled, so the preamplifier does not
+* carry the switching transient into the decision and starts from zero either way round.
+xequalize stage_p settle2 stage_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.5 kohm at 1.4 V against the stage nodes' 10 kohm
 
 * Offset trim
-* The trim devices run steadily from a node of their own, which the clock joins to vdd in
-* reset and to the drain in evaluation, so that no code moves a drain's reset level or load,
-* and the devices switch at their gates, because 1 fF more on one drain moves the balance by
-* about 30 mV.
-xtrim_inv4 trim4 trim4b vdd vss tx_comparator_inv
-xtrim_inv3 trim3 trim3b vdd vss tx_comparator_inv
-xtrim_inv2 trim2 trim2b vdd vss tx_comparator_inv
-xtrim_inv1 trim1 trim1b vdd vss tx_comparator_inv
-xtrim_inv0 trim0 trim0b vdd vss tx_comparator_inv
-xtrim_on4 trim4b enb trim4_on vdd vss tx_comparator_nor2
-xtrim_on3 trim3b enb trim3_on vdd vss tx_comparator_nor2
-xtrim_on2 trim2b enb trim2_on vdd vss tx_comparator_nor2
-xtrim_on1 trim1b enb trim1_on vdd vss tx_comparator_nor2
-xtrim_on0 trim0b enb trim0_on vdd vss tx_comparator_nor2
-xtrim_off4 trim4_on trim4_off vdd vss tx_comparator_inv
-xtrim_off3 trim3_on trim3_off vdd vss tx_comparator_inv
-xtrim_off2 trim2_on trim2_off vdd vss tx_comparator_inv
-xtrim_off1 trim1_on trim1_off vdd vss tx_comparator_inv
-xtrim_off0 trim0_on trim0_off vdd vss tx_comparator_inv
-xfixed_on vss enb fixed_on vdd vss tx_comparator_nor2
-xfixed_off fixed_on fixed_off vdd vss tx_comparator_inv
-xtrim_p4 trim_p rc trim4_on trim4_off vss tx_comparator_trim_unit weight=16
-xtrim_p3 trim_p rc trim3_on trim3_off vss tx_comparator_trim_unit weight=8
-xtrim_p2 trim_p rc trim2_on trim2_off vss tx_comparator_trim_unit weight=4
-xtrim_p1 trim_p rc trim1_on trim1_off vss tx_comparator_trim_unit weight=2
-xtrim_p0 trim_p rc trim0_on trim0_off vss tx_comparator_trim_unit weight=1
-xtrim_half trim_p rc fixed_on fixed_off vss tx_comparator_trim_unit weight=1 length=20
-xsteer_p trim_p clkb drain_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the trim to the drain while evaluating, PMOS to pass near vdd
-xpark_p trim_p clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the trim from vdd in reset
+* Binary current sinks under the n cascode against a fixed code 16 under the p cascode, mirrored
+* from the bias, so that a code moves the input offset by a share of the preamplifier's
+* overdrive at any corner. They sit at the cascodes' low-impedance sources to keep their
+* capacitance off the stage nodes, and an idle copy of the other 15 units keeps the two sides
+* equal.
+xtrim4 cascode_n trim4 bias vss tx_comparator_trim_unit units=16
+xtrim3 cascode_n trim3 bias vss tx_comparator_trim_unit units=8
+xtrim2 cascode_n trim2 bias vss tx_comparator_trim_unit units=4
+xtrim1 cascode_n trim1 bias vss tx_comparator_trim_unit units=2
+xtrim0 cascode_n trim0 bias vss tx_comparator_trim_unit units=1
+xtrim_fixed cascode_p vdd bias vss tx_comparator_trim_unit units=16
+xtrim_dummy cascode_p vss bias vss tx_comparator_trim_unit units=15
 
-* Fixed half of the trim, equal to code 16 on the other drain
-xtrim_n4 trim_n rc fixed_on fixed_off vss tx_comparator_trim_unit weight=16
-xtrim_n3 trim_n rc vss vdd vss tx_comparator_trim_unit weight=8
-xtrim_n2 trim_n rc vss vdd vss tx_comparator_trim_unit weight=4
-xtrim_n1 trim_n rc vss vdd vss tx_comparator_trim_unit weight=2
-xtrim_n0 trim_n rc vss vdd vss tx_comparator_trim_unit weight=1
-xtrim_half_dummy trim_n rc vss vdd vss tx_comparator_trim_unit weight=1 length=20
-xsteer_n trim_n clkb drain_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsteer_p
-xpark_n trim_n clk_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpark_p
+* StrongARM
+xtail tail fire vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the pair sources down within 20 ps
+xpair_p drain_p stage_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small and fast, its offset divided by the preamplifier gain
+xpair_n drain_n stage_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair_p
+xlatch_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the input device, so the input sets the balance before regeneration
+xlatch_nn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlatch_np
+xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the losing side back to vdd
+xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xlatch_pp
+xreset_lp latch_p fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets within 0.3 ns of the clock falling
+xreset_ln latch_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xreset_lp
+xreset_dp drain_p fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the drains so no decision carries over
+xreset_dn drain_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xreset_dp
 
 * Output latch
-xset_inv latch_p set vdd vss tx_comparator_inv
-xclear_inv latch_n clear vdd vss tx_comparator_inv
-xhold_q clear hold_qb hold_q vdd vss tx_comparator_nor2
-xhold_qb set hold_q hold_qb vdd vss tx_comparator_nor2
+* Two inverters buffer each latch node, because a gate load that changes with the held state
+* gives the latch a memory of its last decision, which a single inverter still passed on.
+xset_inv1 latch_p set1 vdd vss tx_comparator_inv
+xset_inv2 set1 setb vdd vss tx_comparator_inv
+xclear_inv1 latch_n clear1 vdd vss tx_comparator_inv
+xclear_inv2 clear1 clearb vdd vss tx_comparator_inv
+xhold_q setb hold_qb hold_q vdd vss tx_comparator_nand2
+xhold_qb clearb hold_q hold_qb vdd vss tx_comparator_nand2
 xout_buf hold_qb out vdd vss tx_comparator_inv
 
 * Wire loads
@@ -142,26 +139,51 @@ cwire_r1n r1n vss 10f
 cwire_r3p r3p vss 10f
 cwire_r3n r3n vss 10f
 cwire_rc rc vss 15f
-cwire_gate_a gate_a vss 3f
-cwire_gate_b gate_b vss 3f
-cwire_gate_c gate_c vss 3f
-cwire_gate_d gate_d vss 3f
-cwire_clk clk_on vss 5f
+cwire_plate_p plate_p vss 5f
+cwire_plate_n plate_n vss 5f
+cwire_gate_p gate_p vss 3f
+cwire_gate_n gate_n vss 3f
+cwire_stage_p stage_p vss 3f
+cwire_stage_n stage_n vss 3f
+cwire_fire fire vss 5f
 cwire_out out vss 5f
 .ends tx_comparator
 
-* Trim segment, weight unit devices and their gate switches
-.subckt tx_comparator_trim_unit drain bias on off vss weight=1 length=10
-xdevice drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w={0.42*weight} l={length} nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ 0.1 W/L a unit for 1.2 mV a code
-xpass gate on bias vss sky130_fd_pr__nfet_01v8_lvt w={0.84*weight} l=0.15 nf={weight} ad={0.2436*weight} as={0.2436*weight} pd={2*(0.84*weight+0.29)} ps={2*(0.84*weight+0.29)} $ scaled with the unit, so every gate recovers from the drain's kick within 0.3 ns
-xclamp gate off vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 nf={weight} ad={0.1218*weight} as={0.1218*weight} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ scaled with the unit
+* Trim sink, m units
+.subckt tx_comparator_trim_unit drain on bias vss units=1
+xswitch drain on sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult={units} m={units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, little load on the stage node
+xsink sink bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 mult={units} m={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror unit, l 2 so the sink's drain voltage hardly matters
 .ends tx_comparator_trim_unit
 
-* Transmission gate
-.subckt tx_comparator_tg a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 400 ohm at 0.9 V with a 1.71 V gate
-xp a onb b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ shares the load near 1 V
-.ends tx_comparator_tg
+* Input switch, source side on a
+* The PMOS is lvt with its well on the source side, so it keeps conducting near 1.1 V at 1.71 V
+* and -50 C, where the NMOS has no overdrive left.
+.subckt tx_comparator_switch a b on onb vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 250 ohm at 0.7 V with a 1.71 V gate
+xp a onb b a sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the switch under 1.8 kohm up to 1.1 V at 1.71 V and -50 C, l 0.35 the least the lvt PMOS allows
+.ends tx_comparator_switch
+
+* Static tap switch
+.subckt tx_comparator_switch_large a b on onb vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the plate switch's NMOS
+xp a onb b a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, two of these are in series with the plate switch and they never switch during a decision
+.ends tx_comparator_switch_large
+
+* Top plate switch
+* The sampled charge is set when this switch opens, so it is an NMOS alone with a half-size
+* dummy taking back its channel charge. The charge that reaches a gate depends on the resistance
+* of its plate's path, which differs between the two plates, and a PMOS added here for speed at
+* -50 C moved the two states' mean trip point by about 1 mV at the outer taps.
+.subckt tx_comparator_release a b on onb vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ brings the gate back to rc within the track phase at 1.71 V and -50 C
+xdummy b onb b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xn, its source and drain both on the gate
+.ends tx_comparator_release
+
+* Pass gate for control signals
+.subckt tx_comparator_pass a y on onb vdd vss
+xn a on y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic drive
+xp a onb y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic drive
+.ends tx_comparator_pass
 
 * Inverter
 .subckt tx_comparator_inv a y vdd vss
@@ -169,11 +191,41 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances the NMOS
 .ends tx_comparator_inv
 
+* Delay inverter
+.subckt tx_comparator_inv_slow a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel for a stage of about 0.15 ns
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances the NMOS
+.ends tx_comparator_inv_slow
+
+* Switch gate driver
+.subckt tx_comparator_inv_switch a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the NMOS gates of two switches, about 20 fF
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ balances the NMOS
+.ends tx_comparator_inv_switch
+
 * Clock driver
 .subckt tx_comparator_inv_strong a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and reset gates, about 30 fF
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and four reset gates, about 15 fF
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the NMOS
 .ends tx_comparator_inv_strong
+
+* Two-input NAND
+.subckt tx_comparator_nand2 a b y vdd vss
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic drive
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic drive
+.ends tx_comparator_nand2
+
+* Three-input NAND, switch driver
+.subckt tx_comparator_nand3 a b c y vdd vss
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, drive the PMOS gates of two switches, about 40 fF
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises as fast as the stack falls
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises as fast as the stack falls
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises as fast as the stack falls
+.ends tx_comparator_nand3
 
 * Two-input NOR
 .subckt tx_comparator_nor2 a b y vdd vss
@@ -182,25 +234,3 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
 .ends tx_comparator_nor2
-
-* Three-input NOR
-.subckt tx_comparator_nor3 a b c y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-xpc y c mid2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-.ends tx_comparator_nor3
-
-* Four-input NOR
-.subckt tx_comparator_nor4 a b c d y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic drive
-xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
-xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
-xpc mid3 c mid2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
-xpd y d mid3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
-.ends tx_comparator_nor4

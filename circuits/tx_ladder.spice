@@ -17,13 +17,13 @@ xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
 xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
 
 * Tap decoupling
-* The comparator draws about 14 fC from each inner tap as it evaluates and returns it in
-* reset, so the tap stands Q/2C above its average at each decision and the inner levels read
-* high by 0.3 % with 10 pF; the outer taps sit on the reference lines and need less.
+* The inner taps are kept small on purpose. A tap recovers from the comparator's sampling
+* charge with the ladder's resistance times its capacitance, and with 10 pF that took about
+* 20 ns to come within 0.1 mV; with 0.5 pF the larger first step is gone in about 6 ns.
 xdecap_t1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
-xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, kickback
-xdecap_tc tc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, trim gates and the driver's common-mode reference
-xdecap_t3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, kickback
+xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF, fast recovery from the sampling charge
+xdecap_tc tc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, the driver's common-mode reference
+xdecap_t3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF, fast recovery from the sampling charge
 xdecap_t1n t1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
 
 * Wire loads to the comparator and the driver
