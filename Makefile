@@ -53,7 +53,7 @@ logic-cases: programs
 	$(BUILD)/bin/ribtx4_logic_cases tests/cases/logic
 
 # Crossed corners, outside CI
-CROSSED_BENCHES := serializer wake
+CROSSED_BENCHES := serializer wake comparator
 crossed-corners:
 	signoff sim -j 2 --samples 0 --out $(BUILD)/crossed corners/crossed.toml $(CROSSED_BENCHES) --corner x1,x2,x3,x4,x5,x6
 

@@ -96,8 +96,9 @@ let change_time = 0.1n
 let edge = 50p
 
 * Searches
-* kind 0 is a bisection of the pad difference around a tap, kind 1 the trim search.
-* tap 0 outer, 1 inner, 2 inner_neg, 3 outer_neg, 4 none (ladder collapsed to its centre).
+* A search of kind 0 bisects the pad difference around a tap, and kind 1 is the trim search.
+* Taps are numbered 0 outer, 1 inner, 2 inner_neg, 3 outer_neg, and 4 for the ladder collapsed
+* to its centre.
 * Trip points are signed distances from the tap's own signed value (-tap with neg), so that
 * swap low decides 1 above its trip point and swap high decides 1 below it.
 let job_count = 15
@@ -122,6 +123,8 @@ let job_kind[1] = 1
 let job_steps[1] = 5
 
 * Shorted-input offset at codes 0, 16 and 31
+* With both references at the centre tap the reference carries no difference, so the pads' trip
+* point is the offset that decides with the inputs shorted, signed so that out = step(-offset).
 let job_tap[2] = 4
 let job_tap[3] = 4
 let job_code[3] = 16
@@ -408,8 +411,8 @@ let trip_outer_neg_low_mv = 1000*job_result[11]
 let trip_outer_neg_high_mv = 1000*job_result[12]
 
 * Averaged comparison
-* A tap's averaged trip point is the mean of its two states' trip points; the comparison
-* 2 mV above the tap is wrong if that mean lies at or above +2 mV, and 2 mV below if it lies
+* A tap's averaged trip point is the mean of its two states' trip points. The comparison 2 mV
+* above the tap is wrong if that mean lies at or above +2 mV, and the one 2 mV below if it lies
 * at or below -2 mV.
 let offset_trimmed_mv = 0
 let offset_single_state_mv = 0
@@ -487,11 +490,10 @@ end
 * Settling of each input path
 * A reference path closes when the clock falls, and the centre path when short is set at that
 * edge, on plates that the pads held at the other end of 0.70 to 1.10 V during the clock's high
-* phase. Its settling time
-* is the last time the sampled difference (plate minus gate on the p side, less the same on
-* the n side) lies over 0.1 mV from its value at the operating point of that setting. The pad
-* path closes when the clock rises, on plates held at the farthest taps, and settles when the
-* plate difference is within 0.1 mV of the pad difference.
+* phase. Its settling time is the last time the sampled difference (plate minus gate on the p
+* side, less the same on the n side) lies over 0.1 mV from its value at the operating point of
+* that setting. The pad path closes when the clock rises, on plates held at the farthest taps,
+* and settles when the plate difference is within 0.1 mV of the pad difference.
 echo "comparator: settling of each input path"
 let window = 9n
 let high_time = 1.5n

@@ -17,9 +17,10 @@ xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
 xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
 
 * Tap decoupling
-* The inner taps are kept small on purpose. A tap recovers from the comparator's sampling
-* charge with the ladder's resistance times its capacitance, and with 10 pF that took about
-* 20 ns to come within 0.1 mV; with 0.5 pF the larger first step is gone in about 6 ns.
+* The inner taps are kept small on purpose, because a tap recovers from the comparator's
+* sampling charge with the ladder's resistance times its capacitance. In the comparator bench's
+* settling run at ss_cold (schematic) the inner path came within 0.1 mV 34 ns after a worst-case
+* switch with 10 pF here, and 7.5 ns after it with 0.5 pF.
 xdecap_t1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
 xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF, fast recovery from the sampling charge
 xdecap_tc tc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, the driver's common-mode reference

@@ -70,9 +70,11 @@ on ``corners/crossed.toml``, which includes the project's sign-off
 configuration and adds the six corners, so every bench, cell and row is the
 one that sign-off judges. The configuration is kept out of ``signoff/``
 because CI runs every configuration there, and the locked corners are not
-touched. Each bench runs once at each corner at nominal devices (no mismatch
-samples), two runs at a time, with its runs under ``build/crossed/spec/``.
-The whole target takes about 9 minutes (17 CPU minutes). It ends with an
+touched. The target runs the serializer, wake and comparator benches. Each
+bench runs once at each corner at nominal devices (no mismatch samples), two
+runs at a time, with its runs under ``build/crossed/spec/``.
+With serializer and wake alone the target took about 9 minutes (17 CPU
+minutes), and the comparator adds about 16 CPU minutes. It ends with an
 error when a binding row is missed.
 
 Results
@@ -140,6 +142,48 @@ simulated. Stretch rows are printed and gate nothing.
      - 115
      - 53
      - 106
+   * - comparator_decisions (comparator)
+     - decisions
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offset_trimmed_mv (comparator), nominal devices
+     - mV
+     - at most 2 (row on samples at tt)
+     - 0.16
+     - 0.16
+     - 0
+     - 0.16
+     - 0
+     - 0.16
+   * - settle_worst_ns (comparator)
+     - ns
+     - within Wc, 16 ns
+     - 5.4
+     - 4.1
+     - 5.8
+     - 5.2
+     - 4.9
+     - 5.8
+   * - decision_time_ns (comparator)
+     - ns
+     - 2 (plan)
+     - 1.44
+     - 1.41
+     - 1.91
+     - 1.09
+     - 1.89
+     - 1.41
+
+The comparator figures come from ``signoff sim`` of the comparator bench at
+the same six corners through a scratch configuration of the same form, on
+the comparator as committed, before its comments were last edited; the
+serializer and wake figures from the run of ``make crossed-corners`` before
+the comparator joined the target.
 
 Every row holds at every crossing. The least margins are these:
 
@@ -149,17 +193,20 @@ Every row holds at every crossing. The least margins are these:
 - The CMFB phase margin is lowest at x3 (56.7°), with the loop's unity gain
   at 43.7 MHz.
 - The common mode settles slowest at x1 and x3 (51.2 ns), both slow and cold.
+- The comparator decides from 1 mV in 1.91 ns at x3 and 1.89 ns at x5, close
+  to the plan's 2 ns, and its slowest input path settles in 5.8 ns, well
+  within the logic's wait of 16 ns.
 
 The serializer bench cannot see the corner's name, so it picks the logic's
 output delay from the supply: 0.45 ns at 1.89 V (x1, x4) and 1.4 ns at 1.71 V
 (x2, x3, x5, x6). At x1 the slow latch muxes therefore take the earliest data,
-which tests their hold against a slow clock path. The logic's own delay at a crossing was not simulated, because
-the standard cells have no Liberty at these corners.
+which tests their hold against a slow clock path. The logic's own delay at a
+crossing was not simulated, because the standard cells have no Liberty at
+these corners.
 
 Not run
 -------
 
-- The comparator bench was not run at the crossed corners for this record.
 - Benches train and lane were not run at the crossed corners, so the trained
   codes, levels, eyes and bit errors are known at the four sign-off corners
   only.

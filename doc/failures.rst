@@ -93,10 +93,62 @@ Comparator
 ----------
 
 Comparator bench step too coarse
-  The comparator bench's 100 ps maximum step moves the comparator's balance
-  point by up to 5 mV, which voids its runs at ss_cold and ff_cold and counts
-  wrong decisions at tt and ss_hot. A 25 ps step is needed. It is not in yet,
-  and the training fixture's 50 ps step may carry the same error.
+  The first comparator bench's 100 ps maximum step moved the comparator's
+  balance point by up to 5 mV, which voided its runs at ss_cold and ff_cold and
+  counted wrong decisions at tt and ss_hot. The bench now steps at 10 ps or
+  less.
+
+Transmission gates stopped near 1 V at ss_cold
+  The input transmission gates measured 19.4 kOhm at 1.00 V at 1.71 V and
+  -50 C behind 1 pF, so after a swap the gate still held the pad and both swap
+  states decided alike. The input switching is rebuilt around 53 fF sampling
+  capacitors with lvt PMOS switches, and every path settles to 0.1 mV within
+  7.5 ns at ss_cold.
+
+Inner taps too slow to recover
+  With 10 pF on each inner tap the inner path took 34 ns to come within 0.1 mV
+  at ss_cold, set by the ladder's 1.33 kOhm and the decoupling itself. The
+  inner taps carry 0.5 pF, and the path settles in 7.5 ns.
+
+Latch kick through unequal plate paths
+  The latch's kick reached the input gates through plate paths of unequal
+  resistance (the 1.025 V and 0.775 V taps), and a +5 mV input decided wrong.
+  A preamplifier now stands between the plates and the latch.
+
+Output latch remembered the last decision
+  A NAND latch driven straight from the latch nodes loaded them unequally by
+  its own state. Two-inverter buffers isolate it.
+
+Unequal stage-node capacitance
+  2 fF more on one preamplifier node turned a 3 mV input into the wrong
+  decision. The trim sinks sit under the cascodes, with a dummy on the other
+  side.
+
+Mean offset from the swap timing
+  Opening the tap switch just before the latch fired, with swap set, left a
+  mean offset of about 1.7 mV at the outer taps. The reference is always
+  tracked and the pads sampled, and swap crosses both pairs.
+
+Charge split in the top-plate switch
+  A PMOS in the top-plate switch moved the mean trip point by about 1 mV,
+  because its charge split followed each plate's path resistance. The switch is
+  an NMOS alone with a half-size dummy.
+
+Trim search past its range on mismatch samples
+  Two trim-table searches ran past plus or minus 40 mV on mismatch samples and
+  gave no figure. The shorted-input search spans plus or minus 64 mV.
+
+Preamplifier not recovered before firing
+  The preamplifier was still recovering from the switching transient when the
+  latch fired. An equalizer across the stage is released before the fire, and
+  the clock-to-switch path is shorter.
+
+Trim span narrow at ss_cold
+  The offset at code 16 spreads with a sigma of about 8.4 mV on the mismatch
+  samples at tt, while the trim spans about plus or minus 18 mV at ss_cold
+  (24 mV at tt). A part beyond about two sigma would end calibration in
+  cal_timeout at ss_cold. Mismatch samples run at tt only, so no row sees it,
+  and no fix is made. A larger preamplifier pair would narrow the spread.
 
 Comparator control-block comparison
   A ``>`` inside a control-block ``let`` is output redirection in ngspice, so
@@ -162,8 +214,8 @@ Swap-high decisions stuck after a comparator revision
   level read as on its tap and the search railed at codes 0 and 31 at tt. The
   comparator and ladder went back to the version without filters, which keeps
   1 pF holding capacitors on the gates and settles in about 0.4 ns. The
-  filtered version needs a wait of about 40 ns after each swap, sel or neg
-  change, which neither the fixture nor the logic has yet.
+  filtered version needed a wait of about 40 ns after each swap, sel or neg
+  change, which the fixture did not give.
 
 Training trials capped at 5 ps steps
   A print step of 5 ps also capped the internal step, and one decision took 18

@@ -1,7 +1,7 @@
 # Far-end eye plot
 # Takes the variables data (phase in UI, far-end differential voltage in mV), out and label.
 if (!exists("label")) label = ""
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set output out
 set title label
 set xlabel "Phase (UI)"

@@ -1,7 +1,7 @@
 # Training trace plot
 # Takes the variables data (the model's training.csv), out and label.
 if (!exists("label")) label = ""
-set terminal pngcairo size 720,480 font ",10"
+set terminal pngcairo size 720,480 font ",10" noenhanced
 set output out
 set datafile separator ","
 stats data using 1 nooutput

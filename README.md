@@ -1,6 +1,6 @@
 # ribtx4
 
-ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 32-bit word at 125 MHz, for the instrument links of a spacecraft payload chip. It runs from 1.8 V ±5 % over -50 to 125 °C. A current-steering bridge driver with common-mode feedback drives a 100 Ω back-terminated pad pair, and a StrongARM comparator trims the four levels on chip against a resistor ladder, comparing each level twice with its inputs crossed so that its own offset cancels.
+ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 32-bit word at 125 MHz, for the instrument links of a spacecraft payload chip. It runs from 1.8 V ±5 % over -50 to 125 °C. A current-steering bridge driver with common-mode feedback drives a 100 Ω back-terminated pad pair, and a comparator trims the four levels on chip against a resistor ladder, comparing each level in both input polarities so that its own offset cancels. The trim runs in the logic (tx_logic), and a bit-by-bit C++ model around the Verilated logic trains it in every bench from block figures simulated at the same corner.
 
 ```
  data[31:0] --> tx_datapath: Gray map, PRBS7, gearbox --8 MSB--> 4 x tx_latch_mux2 --> tx_mux4 --> 2 x tx_predriver --+
@@ -16,71 +16,143 @@ ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 3
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run`, which runs `signoff run signoff/ribtx4.toml`) on the schematics, at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). No layout is drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. The verdict is SIGNOFF OPEN: what misses stands in `signoff/pending`.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run signoff/ribtx4.toml`, 2,288 s on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated; every other figure comes from the schematic. No layout is drawn yet, so no figure comes from an extracted layout. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. The verdict is SIGNOFF OPEN: the flow's rows, not built, stand in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (346) | 0 (344) | 0 (344) | 0 (346) |
-| Far-end eye height, smallest of three (mV) | at least 45 at ss | 90.6 | 96.4 | 10.4 | 83.5 |
-| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.748 | 0.347 | 0.138 | 0.775 |
-| Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.889 | 0.887 | 0.895 | 0.891 |
+| Far-end eye height, smallest of three (mV) | at least 45 at ss | 88.1 | 91.8 | 92.6 | 88.7 |
+| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.785 | 0.740 | 0.816 | 0.821 |
+| Model's eye height and its error (model) | within 20 % | 84.1, 4.6 % | 84.4, 8.1 % | 91.8, 0.8 % | 79.3, 10.6 % |
+| Model's eye width and its error (model) | within 20 % | 0.793, 1.0 % | 0.765, 3.3 % | 0.813, 0.3 % | 0.803, 2.2 % |
+| Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.889 | 0.888 | 0.895 | 0.891 |
 | Common mode while toggling, highest symbol (V) | at most 0.96 | 0.908 | 0.908 | 0.898 | 0.907 |
-| Energy per bit (pJ/bit) | at most 22 at tt | 4.88 | 4.41 | 4.33 | 5.43 |
-| Trained codes, MSB and LSB bridge | | 12, 12 | 7, 8 | 0, 31 | 15, 23 |
-| Far-end outer swing after trim (mVppd) | at least 450 | 495 | 504 | 497 | 488 |
-| Level-mismatch ratio after trim | at least 0.95 | 0.993 | 0.964 | 0.293 | 0.837 |
+| Energy per bit (pJ/bit) | at most 22 at tt | 4.80 | 4.33 | 4.24 | 5.36 |
+| Trained codes, MSB, LSB and comparator (model) | | 10, 10, 15 | 5, 5, 15 | 8, 8, 15 | 16, 16, 15 |
+| Reset to trained (word clocks, model) | at most 2,000 | 1,137 | 1,194 | 1,118 | 1,137 |
+| Idle to trained with held codes (word clocks, model) | at most 64 (stretch 32) | 27 | 27 | 27 | 27 |
+| Training flags left (model) | 0 | 0 | 0 | 0 | 0 |
+| Far-end outer swing after trim (mVppd) | at least 450 | 478 | 483 | 477 | 475 |
+| Level-mismatch ratio after trim | at least 0.95 (stretch 0.98) | 0.994 | 0.989 | 0.999 | 1.000 |
 | Level-mismatch ratio at code 16 | printed | 0.993 | 0.988 | 0.999 | 1.000 |
-| Enable to common mode within 20 mV (ns) | at most 200 | 25.3 | 29.6 | 53.6 | 38.8 |
-| CMFB phase margin with the channel (deg) | at least 45 | 61.5 | 68.4 | 63.0 | 56.5 |
+| Code-step settling, Vpad (1 + g dVcm) to 0.2 mV (ns) | within W, 128 ns | 22.8 | 26.8 | 21.9 | 20.2 |
+| Enable settling, train bench (ns) | within the wake wait, 200 ns | 29.8 | 32.4 | 57.2 | 43.4 |
+| Enable to common mode within 20 mV, wake bench (ns) | at most 200 | 25.4 | 29.7 | 53.6 | 38.9 |
+| CMFB phase margin with the channel (deg) | at least 45 | 61.7 | 67.3 | 63.2 | 56.5 |
 | Tail and top-source excursion (mV) | at most 150 (stretch) | 69 | 64 | 94 | 109 |
 | Serializer bits out of place | 0 | 0 | 0 | 0 | 0 |
 | Serializer window margin (ps) | at least 100 (stretch) | 395 | 361 | 360 | 421 |
-| Comparator wrong averaged decisions | 0 | 4 | 8 | no value | no value |
-| Comparator offset after trim (mV) | at most 2 on 16 samples | 1.20 | 8.0 | no value | no value |
-| Lane CPU seconds per simulated bit | | 1.62 | 1.47 | 1.88 | 1.97 |
+| Comparator wrong averaged decisions | 0 | 0 | 0 | 0 | 0 |
+| Comparator offset after trim, mean of the swap states (mV) | at most 2 on 16 samples | 0.16 | 0 | 0.16 | 0.16 |
+| Comparator largest single-state offset (mV) | printed | 1.72 | 1.72 | 1.41 | 1.72 |
+| Comparator slowest input path to 0.1 mV (ns) | within Wc, 16 ns | 4.7 | 6.6 | 7.5 | 3.6 |
+| Comparator decision from 1 mV (ns) | 2 | 1.43 | 1.89 | 1.88 | 1.09 |
+| Lane CPU seconds per simulated bit | | 2.78 | 2.51 | 2.49 | 3.23 |
 
-The lane compares 344 to 346 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. On the eight mismatch samples at tt the trimmed level-mismatch ratio lies from 0.939 to 0.996, and on the sixteen comparator samples the trimmed offset reaches 7.9 mV. At ss_cold the comparator's two swap states disagree by more than a level step, the search rails at codes 0 and 31, and the inner eyes close to 10 mV, though no bit is lost. The comparator bench stops with an ngspice error at ss_cold and ff_cold, where its decision-time measure finds no crossing, so those corners print no decision count. Its 100 ps step moves the comparator's balance point by up to 5 mV, so its decision counts carry that error too.
+On the eight mismatch samples at tt the logic's codes give a trimmed level-mismatch ratio of 0.984 to 0.998 (0.988 to 0.999 at code 16) and a far-end swing of 472 to 483 mVppd, with no flag and 1,137 to 1,232 word clocks from reset to trained. On the sixteen comparator samples the averaged offset after trim is 0 to 0.31 mV, with the untrimmed offset at 1.75 to 17.75 mV and trim codes 3 to 23. The bisections resolve 0.16 mV. The logic bench ran 63 cases with no failure and one listed miss (the half-wait case, in `signoff/pending`), and the Icarus reset test found no unknown output. Both planted faults were caught: the Gray map written as binary failed 56 logic-bench cases, and the open trim segment left training flags at every corner.
+
+The lane compares 344 to 346 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. The model's bit-error rate is an estimate, printed as 0 at every corner with 1 mV rms noise and 2 ps rms random jitter assumed at the far end.
+
+| Bench | Runs | Wall time of one run (s) |
+|---|---|---|
+| lane | 4 corners | 1,759 to 2,054, of which the 100 ns transient takes 997 to 1,290 CPU s |
+| train | 4 corners, 8 samples | 210 to 581 |
+| comparator | 4 corners, 16 samples | 128 to 176 |
+| serializer | 4 corners | 146 to 183 |
+| wake | 4 corners | 28 to 44 |
+| logic | once | 2 |
+| faults | 2 | 185 for both |
+
+The times are those of the run folders' files in the same CI run, with a load of up to 17 on 8 cores during the characterisation, since the train and lane programs run their independent decks side by side. The whole run took 2,288 s, over the 30-minute aim, because each lane takes about half an hour by itself.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-The far-end eye above is the lane's tt run of the same CI run (schematic). The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
+![Far-end eye at ss_cold](doc/eye_ss_cold.png)
+
+![Training at tt](doc/training_tt.png)
+
+The plots come from the same CI run (`make plots`): the far-end eyes of bench lane at tt and ss_cold (schematic), and the training trace of bench train at tt (model). The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
 
 ## Using it
 
-You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Debian's packages cmake, g++, pkg-config, catch2, libfftw3-dev, nlohmann-json3-dev and gnuplot. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, Verilator 5, the sky130A kit under `$PDK_ROOT`, and Debian's packages cmake, g++, pkg-config, catch2, libfftw3-dev, nlohmann-json3-dev and gnuplot-nox. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | trains the lane at the typical corner, runs the transistor lane with PRBS7 through the channel, prints its figures and writes `doc/eye_tt.png` |
+| `make lane` | checks the tools (and installs gnuplot where it can), trains the logic on the model at the typical corner, runs the transistor lane with PRBS7 through the channel while showing the lane program's progress, prints the figures and writes `doc/eye_tt.png`; rows are judged by `make check` |
 | `make check` | builds everything, runs the C++ tests, then `signoff run` on each configuration in `signoff/` (CI runs this) |
+| `make logic-bench` | the logic bench alone: training cases around the model and the Icarus reset test |
+| `make plots` | the eye plots at tt and ss_cold and the training trace, from a whole `signoff run` left in `build/signoff/ribtx4` |
+| `make crossed-corners` | serializer and wake at six crossed corners outside CI (results in `doc/crossed_corners.rst`) |
 
 The C++ tests need ngspice on the path: they simulate small decks of their own (an RC for the raw-file reader, the channel's .ac and pulse runs, and the co-simulated data path). CI (`.ci/run`) installs the Debian packages, checks that the other tools are present, runs `make check` and prints `signoff/pending`.
 
+## Logic
+
+tx_logic (rtl/) holds the data path, the sequencer, the register block, the comparator calibration and the level-trim loop. It runs on CK250 and advances its control once a word clock (CK250 divided by two, 8 ns). Every output is registered.
+
+| Port | Direction | Function |
+|---|---|---|
+| ck250 | in | 250 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| link_en | in | lane wanted; low puts a trained lane into IDLE with its codes held |
+| prbs_en | in | PRBS7 (x^7 + x^6 + 1) in place of data |
+| data[31:0] | in | word, the first bit pair leaving first, the first bit of a pair the Gray MSB |
+| comp_out | in | comparator decision, synchronised by two flip-flops |
+| word_clock | out | CK250 divided by two |
+| msb[7:0], lsb[7:0] | out | streams to the latch muxes; one held symbol during training |
+| driver_en | out | tx_driver enable |
+| trim_m[4:0], trim_l[4:0] | out | MSB and LSB bridge codes, I = I_nom (0.75 + 0.5 code/31) |
+| comp_en, comp_sel, comp_neg, comp_swap, comp_short | out | comparator input switching, inner taps, negative reference, pads and reference crossed, inputs on the centre tap |
+| comp_trim[4:0] | out | comparator offset trim |
+| comp_clk | out | comparator clock, high for one word clock a decision |
+| trained | out | codes applied and data flowing |
+| cal_timeout, trim_timeout, range_error | out | training flags, held until reset |
+| state[3:0] | out | OFF 0, SETTLE 1, COMP_CAL 2, LEVEL_TRIM 3, TRAINED 4, IDLE 5, WAKE 6, FAULT 7 |
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| WAIT_CODE (W) | 16 | word clocks after a driver code change before a decision |
+| WAIT_COMPARATOR (Wc) | 2 | word clocks after a swap, sel, neg, short or trim change alone |
+| WAIT_SETTLE | 32 | word clocks after the enable in a full training |
+| WAIT_WAKE | 25 | word clocks from wake with valid held codes to trained |
+
+Training runs in this order. The comparator trim is found by successive approximation with the inputs shorted, with a majority of three decisions at a rail and at the code beside it to tell an offset beyond the trim range (cal_timeout). One code on both bridges is then found against the outer taps by four successive approximations (+3 and -3 with neg, each with swap low and high), and the rounded-up mean of their trip codes is kept. The LSB code is found the same way against the inner taps, and one tracking pass refines the common code and then the LSB code. A search whose trip lies outside 0 to 31 raises range_error, and the trim time-out is 88 (W + 3) word clocks (trim_timeout). Because the comparator's own offset moves the two swap states' trip codes in opposite directions, it cancels in their mean.
+
+The trained codes are held with a valid bit and a parity bit. The valid bit is set only on entering TRAINED and cleared on reset and on every entry to SETTLE, and link_en falling before TRAINED returns to OFF, so half-trained codes are never woken. A wake with valid codes and good parity applies them with the enable and asserts trained after WAIT_WAKE word clocks; otherwise it trains fully.
+
 ## How the lane is run
 
-The bench `lane` is one C++ program (`build/bin/ribtx4 lane`) that signoff runs at each corner with the corner's models and the cells' netlists. It first trains the output stage on transistors, then simulates the whole lane for 100 ns.
+The benches `train` and `lane` are one C++ program (`build/bin/ribtx4`) that signoff runs at each corner, and for train on each mismatch sample, with the corner's models and the cells' netlists. Each deck it runs is a plain ngspice deck in benches/, to which the program adds a short header of corner and codes, so you can run any of them by hand.
 
-Training is a polarity-swapped search. Each decision clocks the transistor comparator twice on a held symbol, first with swap low and then with swap high, and reads the second inverted, so that the comparator's own offset cancels in the pair. The search first calibrates the comparator's offset with its inputs shorted (five bits of successive approximation), then finds one common code for both tails against the outer taps, then the LSB code against the inner taps, and finally moves each code by one against its own level until it has reversed twice, for at most three passes. Outer and inner levels are each judged on the positive level and on the negative one with neg set. These codes come from the program's own search and not yet from the logic running on the model, which is not built.
+1. Characterisation on transistors, with the decks side by side: the level tables by code (benches/train_levels.sp), the enable and code-step transients (benches/train_steps.sp) and the comparator bench itself (benches/comparator.sp).
+2. Training on the model: the Verilated tx_logic is stepped one word clock at a time against these figures, from reset to TRAINED or a flag, then through IDLE and a wake. The model flags a level table that is not monotonic and a measured settling longer than W, Wc or the wake wait.
+3. The transistor levels at the codes that the logic found and at code 16 (benches/static_levels.sp).
+4. Bench lane only: the far-end level steps and the serializer's window delays (benches/lane_steps.sp, benches/lane_windows.sp), and the transistor lane at the logic's codes for 100 ns (benches/lane.sp). PRBS7 comes from the co-simulated data path (Icarus through d_cosim, outputs delayed by 0.45 ns at ff, 0.8 ns at tt and 1.4 ns at ss after CK250 rises, then 100 ps edges through 1 kΩ), through the latch muxes, 4:1 muxes, predrivers and output stage, with the comparator and ladder loading the pads, 200 fF at each pad, the channel and a floating 100 Ω far end. The program slices the far-end differential voltage at the mid-points of the trained static levels, picks the sampling phase with the fewest errors, and checks the bits against PRBS7. The model then builds the far-end waveform of the same symbols from the level steps and window delays and measures its eye the same way.
 
-The lane deck then runs PRBS7 from the co-simulated data path (Icarus through d_cosim, outputs delayed by 0.45 ns at ff, 0.8 ns at tt and 1.4 ns at ss after CK250 rises, then 100 ps edges through 1 kΩ) into the latch muxes, 4:1 muxes, predrivers and output stage, with the comparator and ladder loading the pads, 200 fF at each pad, the channel and a floating 100 Ω far end. The program slices the far-end differential voltage at the mid-points of the trained static levels, picks the sampling phase with the fewest errors, and checks the bits against PRBS7.
-
-| Figure | Definition |
-|---|---|
-| bit_errors, bits_compared | bits that differ from PRBS7 after the found latency, and the bits compared |
-| eye_height_mv, eye_width_ui | smallest of the three far-end eyes at the best phase, by the known symbols, and the phase range around it where that eye stays open |
-| vcm_min_v, vcm_max_v | near-end common mode (padp + padn)/2 averaged over each symbol |
-| energy_pj_per_bit | supply energy of latch muxes, 4:1 muxes, clock buffers, predrivers and output stage over the analysis window, per bit |
-| far_swing_mvppd, rlm, rlm_untrimmed | bench train: far-end static levels at the trained codes and at code 16 |
+| Figure | Source | Definition |
+|---|---|---|
+| bit_errors, bits_compared | schematic | bits that differ from PRBS7 after the found latency, and the bits compared |
+| eye_height_mv, eye_width_ui | schematic | smallest of the three far-end eyes at the best phase, by the known symbols, and the phase range around it where that eye stays open, running into the neighbouring symbols |
+| vcm_min_v, vcm_max_v | schematic | near-end common mode (padp + padn)/2 averaged over each symbol |
+| energy_pj_per_bit | schematic | supply energy of latch muxes, 4:1 muxes, clock buffers, predrivers and output stage over the analysis window, per bit |
+| model_height_error_pct, model_width_error_pct | model against schematic | the model's eye on the same symbols against the transistor eye |
+| ber_estimate | model | an estimate from a statistical eye with 1 mV rms noise and 2 ps rms random jitter assumed at the far end |
+| far_swing_mvppd, rlm, rlm_untrimmed | schematic | far-end static levels at the logic's codes and at code 16 |
+| reset_to_trained_wclk, idle_to_trained_wclk, fault_flags | model | word clocks from reset and from wake to trained, and the flags left at the end of training |
 
 ## Benches
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| lane | command, every corner | training on transistors, then 100 ns of the transistor lane with PRBS7 through the channel |
-| train | command, every corner and 8 mismatch samples | training on transistors, then static levels at the trained codes and at code 16 |
+| lane | command, every corner | characterisation, training on the model, then 100 ns of the transistor lane with PRBS7 through the channel, and the model's eye beside it |
+| train | command, every corner and 8 mismatch samples | characterisation, training on the model, then static levels at the trained codes and at code 16 |
+| logic | command, no corners | 63 training cases closing the logic's loops around the model on tables in tests/cases/logic, and the Icarus reset test of tx_logic |
 | wake | deck, every corner | output stage with predrivers, channel and far end: enable step, toggling data, loop gain of the CMFB |
-| comparator | deck, every corner and 16 mismatch samples | offset untrimmed, trim search, offset trimmed, decisions 2 mV either side of the four taps in both swap states |
+| comparator | deck, every corner and 16 mismatch samples | offset untrimmed, trim search, shorted offsets at codes 0, 16 and 31, both swap states' trip points at the four taps by bisection over the whole range, the averaged and single-state offsets, decisions 2 mV either side of each tap, common-mode gain, the settling of each input path |
 | serializer | deck, every corner | walking one through all 16 latch-mux inputs, loaded by predrivers and output stage |
+
+Two planted faults are run by signoff, each a patch in tests/faults applied to a copy: the Gray map written as binary (row logic_failures) and the most significant trim segment of the tail left unconnected (row training_flags).
 
 ## Repository
 
@@ -88,11 +160,14 @@ The lane deck then runs PRBS7 from the co-simulated data path (Icarus through d_
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the hierarchies tx_serializer and tx_lane |
 | channel/ | RLGC model of the flex channel and its check decks (a bench model, not IP) |
-| benches/ | signoff decks and the data-path co-simulation fixture |
-| rtl/ | tx_datapath (Gray map, PRBS7, gearbox) and its co-simulation wrapper |
+| benches/ | signoff decks, the lane program's decks and the data-path co-simulation fixture |
+| rtl/ | tx_logic and its modules, tx_datapath and its co-simulation wrapper |
+| model/ | the bit-by-bit model around the Verilated tx_logic, and the logic bench |
 | src/ | the lane program (src/lane) and the measurement library (src/measure) |
-| tests/ | C++ tests, with inputs the project writes in tests/cases |
+| tests/ | C++ tests, the logic's Icarus tests, planted faults, and inputs the project writes in tests/cases |
+| corners/ | the crossed-corner configuration for `make crossed-corners` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, crossed corners, plots |
+| scripts/ | the `make lane` runner |
 
 What is not built yet, and every row that is not met, is listed in `signoff/pending`.
