@@ -199,6 +199,17 @@ Lane bench longer than its share of CI
   their results, each ngspice on one thread, so the lane waits only for the
   comparator bench.
 
+Whole CI run over its aim
+  The CI run that gave the README's figures took 2,288 s on 8 cores, over the
+  30-minute aim, because each lane bench took 29 to 34 minutes by itself. Its
+  100 ns transient costs 997 to 1,290 CPU seconds (2.5 to 3.2 CPU seconds a
+  bit, against 1.5 to 2.0 in the first lane's CI run), and the comparator
+  bench, about 190 to 250 CPU seconds under that load, runs again inside
+  every train and lane run. Why the transient is slower than in the first
+  lane was not found: a 12 ns run of the same deck with the earlier
+  comparator took 82 CPU seconds against 69 with the present one. No fix is
+  made.
+
 Comparator clocked too soon after swap
   The search first clocked the comparator 0.3 ns after swap changed, with a
   0.45 ns reset phase. The swap-high decision repeated the swap-low one and
