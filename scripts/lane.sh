@@ -27,7 +27,7 @@ echo "lane: signoff sim of bench lane at tt, logs in $out (about 30 minutes)"
 mkdir -p "$(dirname "$out")"
 signoff sim -j 1 --out "$out" signoff/ribtx4.toml lane --corner tt > "$out.log" 2>&1 &
 signoff_pid=$!
-tail -n +1 -F --pid="$signoff_pid" "$out/spec/lane/tt/run.log" 2>/dev/null
+tail -n +1 -F --pid="$signoff_pid" "$out/spec/lane/tt/command.log" 2>/dev/null
 wait "$signoff_pid"
 status=$?
 
