@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/tx_datapath.sv rtl/tx_datapath_cosim.sv
 
-.PHONY: all programs rtl test signoff check lane plots channel-plot logic-bench logic-cases crossed-corners clean
+.PHONY: all programs rtl test signoff check lane plots channel-plot logic-bench logic-cases crossed-corners flow bathtub latch-window compare clean
 
 all: programs rtl
 
@@ -38,8 +38,17 @@ lane: all extract
 SIGNOFF_RUN ?= $(BUILD)/signoff/ribtx4/spec
 plots:
 	gnuplot -e "data='$(SIGNOFF_RUN)/lane/tt/eye.dat'; out='doc/eye_tt.png'; label='Far-end eye at tt, extracted output stage, bench lane of signoff run'" doc/plots/eye.gp
-	gnuplot -e "data='$(SIGNOFF_RUN)/lane/ss_cold/eye.dat'; out='doc/eye_ss_cold.png'; label='Far-end eye at ss_cold, extracted output stage, bench lane of signoff run'" doc/plots/eye.gp
+	gnuplot -e "data='$(SIGNOFF_RUN)/lane/ss_hot/eye.dat'; out='doc/eye_ss_hot.png'; label='Far-end eye at ss_hot, extracted output stage, bench lane of signoff run'" doc/plots/eye.gp
 	gnuplot -e "data='$(SIGNOFF_RUN)/train/tt/training.csv'; out='doc/training_tt.png'; label='Training at tt, model with the Verilated logic, bench train of signoff run'" doc/plots/training.gp
+
+# Logic through the stock flow, rewriting the committed clock-to-output delays
+flow:
+	flow/tx_logic.sh --update
+
+# Bathtub of the model at tt, on the figures of bench lane of a signoff run
+bathtub: programs
+	$(BUILD)/bin/ribtx4_bathtub $(SIGNOFF_RUN)/lane/tt $(BUILD)/bathtub/bathtub_tt.dat
+	gnuplot -e "data='$(BUILD)/bathtub/bathtub_tt.dat'; out='doc/bathtub_tt.png'; label='Model bathtub at tt, extracted output stage, bench lane of signoff run'" doc/plots/bathtub.gp
 
 # Logic bench: training cases closed around the model, and the Icarus reset test
 logic-bench: programs
@@ -53,6 +62,21 @@ logic-cases: programs
 CROSSED_BENCHES := serializer wake comparator
 crossed-corners:
 	signoff sim -j 2 --samples 0 --out $(BUILD)/crossed corners/crossed.toml $(CROSSED_BENCHES) --corner x1,x2,x3,x4,x5,x6
+
+# Latch muxes' data window, outside CI
+# The serializer bench with the logic's delay forced late at the slow corners
+# and early at the fast one. The 2.0 ns runs are expected to fail.
+latch-window: all extract
+	-signoff sim -j 3 --samples 0 --out $(BUILD)/latch_window/late signoff/ribtx4.toml serializer --corner ss_hot,ss_cold --at tco_forced=1.8e-9,2.0e-9
+	-signoff sim -j 1 --samples 0 --out $(BUILD)/latch_window/early signoff/ribtx4.toml serializer --corner ff_cold --at tco_forced=0.1e-9
+
+# Design comparisons against the SiGe original, outside CI
+COMPARE := signoff sim -j 2 --samples 0 --schematic -D compare_bin=$(BUILD)/bin compare/compare.toml
+compare: programs
+	$(COMPARE) --out $(BUILD)/compare/npn compare_npn --corner ss_cold
+	$(COMPARE) --out $(BUILD)/compare/cm compare_cm --corner ss_cold,ss_hot
+	$(COMPARE) --out $(BUILD)/compare/open compare_open --corner tt
+	$(COMPARE) --out $(BUILD)/compare/current compare_current --corner tt,ss_hot,ss_cold
 
 # Channel loss, from the channel test's .ac run
 channel-plot: programs

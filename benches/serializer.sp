@@ -3,9 +3,14 @@
 .include ../circuits/tx_serializer.spice
 
 * Logic output delay after CK250 rises
-* A deck has no corner name, so the supply picks the delay: 1.4 ns at 1.71 V (ss),
-* 0.8 ns at 1.8 V (tt) and 0.45 ns at 1.89 V (ff_cold).
-.param tco = {vdd < 1.75 ? 1.4n : (vdd > 1.85 ? 0.45n : 0.8n)}
+* The routed logic's delays come from flow/tx_logic.sh. A deck has no corner name, so
+* the supply picks the delay: the later of the two slow corners' at 1.71 V, the fast
+* corner's at 1.89 V and the typical one at 1.8 V.
+* A positive tco_forced replaces it, for the latch muxes' window (make latch-window).
+.include ../flow/tx_logic_delays.spice
+.param tco_forced = 0
+.param tco_flow = {vdd < 1.75 ? max(tco_ss_hot, tco_ss_cold) : (vdd > 1.85 ? tco_ff_cold : tco_tt)}
+.param tco = {tco_forced > 0 ? tco_forced : tco_flow}
 
 * Time base
 * The first CK250 rising edge starts at t_edge. Every clock has 50 ps edges and 50 % duty

@@ -3,7 +3,7 @@
 .subckt tx_driver_tail tail on4 on3 on2 on1 on0 en nbias vss
 
 * fixed part, 0.75 of nominal
-xfixed tail nbias s_fixed vss sky130_fd_pr__nfet_01v8 w=93 l=0.5 nf=93 ad=26.97 as=26.97 pd=186.58 ps=186.58 $ 93 fingers of 14.5 uA
+xfixed tail nbias s_fixed vss sky130_fd_pr__nfet_01v8 w=93 l=0.5 nf=93 ad=26.97 as=26.97 pd=186.58 ps=186.58 $ 93 fingers of 14.3 uA
 xfixed_sw s_fixed en vss vss sky130_fd_pr__nfet_01v8 w=93 l=0.15 nf=93 ad=26.97 as=26.97 pd=186.58 ps=186.58 $ 12 mV drop, small beside the tail's 0.6 V
 
 * binary segments, 2 to 32 fingers

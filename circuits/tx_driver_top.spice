@@ -4,7 +4,7 @@
 
 * fixed part, 0.75 of nominal
 xfixed_sw s_fixed enb vdd vdd sky130_fd_pr__pfet_01v8 w=186 l=0.15 nf=93 ad=53.94 as=53.94 pd=372.58 ps=372.58 $ 30 mV drop at full current
-xfixed top pgate s_fixed vdd sky130_fd_pr__pfet_01v8_lvt w=186 l=0.35 nf=93 ad=53.94 as=53.94 pd=372.58 ps=372.58 $ 93 fingers of 14.5 uA, lvt leaves pgate in the amplifier's range at ss_cold
+xfixed top pgate s_fixed vdd sky130_fd_pr__pfet_01v8_lvt w=186 l=0.35 nf=93 ad=53.94 as=53.94 pd=372.58 ps=372.58 $ 93 fingers of 14.3 uA, lvt leaves pgate in the amplifier's range at ss_cold
 
 * binary segments, 2 to 32 fingers
 xseg4_sw s4 on4b vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches the fixed part's switch

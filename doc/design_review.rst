@@ -218,7 +218,9 @@ Logic-bench cases are named as the bench ``logic`` prints them
      - serious
      - One more trial at a rail before range_error. Moving the comparator trim
        by a known number of steps for a tap, to pull in a larger state
-       difference, is not built.
+       difference, and a flag for a difference that stays, were built and
+       passed the logic bench on the logic before its restructuring for the
+       flow, and are not merged (design failures, Training).
      - Logic-bench cases state_offset_limit and state_offset_beyond at each
        corner's absorbable limit.
    * - E4

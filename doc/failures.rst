@@ -76,11 +76,40 @@ Dummy fingers left in the comparison
   comparison drops only a dummy whose gate, source and drain share one net,
   so LVS saw 14 devices against 12. Every dummy now has all three on tail.
 
+Tail straps over their current at code 31
+  The tail cell's straps had been sized for the nominal tail current, but at
+  code 31 a tail carries up to 2.22 mA. The tail bus then carried 0.74 mA/µm,
+  the source buses of the fixed part and of the two largest segments 0.76 to
+  0.78 mA/µm, the drain rail that two fixed switch rows share 1.48 mA/µm
+  (0.89 mA in 0.6 µm of met1) and the vss rails that two rows share
+  1.1 mA/µm. The tail bus is now doubled in met1 with a via array over its
+  height, and the three source buses are 2.1, 0.75 and 0.4 µm wide and 0.2 µm
+  apart. The drain rails of the fixed part and of the largest segment and
+  every vss rail are strapped in met2, and the fixed tracks and tail rails are
+  taller. With the bias drawn at 1 µm fingers a tail carries 2.15 to 2.16 mA
+  at code 31, and no strap of the cell carries more than 0.62 mA/µm at any
+  corner. The cell keeps its 30.3 x 33.7 µm.
+
+Termination join narrow for the data current
+  The met1 joining the termination's two inner heads was 2.0 µm tall and
+  carried the data current, 2.7 mA at the nominal current (1.35 mA/µm) and up
+  to 3.7 mA with the data held at code 31 (ss_hot). The common head's met1
+  now reaches down over the resistor ends and up toward the en line, 5.77 µm
+  in all, which gives 0.64 mA/µm at code 31 and 0.47 mA/µm at 2.7 mA. It
+  stays in met1, because a met2 strap would join the head to ctap's met2
+  beside the centre-tap via.
+
 Bias fingers off the grid
-  6.89 um over 7 fingers is off the 5 nm grid, so the diode and its switch are
-  drawn with 0.98 um fingers, 6.86 um in all (0.44 % under the schematic and
-  inside LVS's 1 %). The tails' fingers are 1 um wide, so the mirror's current
-  density differs from the tails' by about 2 %, which the trim takes up.
+  6.89 µm over 7 fingers is off the 5 nm grid, so the diode and its switch
+  were first drawn with 0.98 µm fingers, and the mirror's current density
+  differed from that of the tails' 1 µm fingers by about 2 %. Both devices
+  are now seven 1 µm fingers in the schematic and in the layout, so a tail
+  finger mirrors 100/7 µA (14.3 µA) by the finger count alone. The tail
+  current is 1.6 % under the former schematic's and about 2 % under the
+  former layout's, and the trim takes it up. On the train bench at tt the
+  trained codes are 11 and 11 (9 and 8 before), with a far-end swing of
+  479 mVppd and a level-mismatch ratio of 0.993. At code 31 a tail carries
+  2.15 to 2.16 mA over the four corners, against 2.17 to 2.21 mA before.
 
 Raw extraction too slow for the lane
   Magic writes every finger as a device of its own, 2,395 in place of the
@@ -284,17 +313,61 @@ False operating point with device bypass
   without bypass.
 
 Model eye above the lane at ff_cold
-  On the extracted output stage at ff_cold the model's smallest eye is 73.8 mV
+  On the extracted output stage at ff_cold the model's smallest eye was 73.8 mV
   against the transistor lane's 94.0 mV on the same 145 symbols, 21.5 % apart
-  (10.6 % on the schematic). The model's three eyes are 103.6, 87.9 and 73.8 mV
-  against 95.3, 104.8 and 94.0 mV, and aligned on the transistor waveform the
-  model's sits about 25 mV higher throughout. Its falling far-end steps settle
-  more slowly than its rising ones (0.947 against 0.963 of the final value
-  after 5.5 ns), and the model adds each step's unsettled tail, so the tails of
-  recent transitions bias it. A first attempt spaced the step deck's edges 20 ns
-  apart instead of 10, so that each step starts from a settled far end; the
-  model's eye fell to 69.0 mV, so the asymmetry is the stage's own and the
-  spacing stays at 10 ns. The row stands in the pending list.
+  (10.6 % on the schematic). The model's three eyes were 103.6, 87.9 and 73.8
+  mV against 95.3, 104.8 and 94.0 mV. Sampled at the lane's phase, the model's
+  waveform sat 21.4 mV above the lane's on average, by 16.9 to 24.2 mV at the
+  four levels. It was not a DC error, because both settle to the same static
+  levels and the step deck starts exactly on the static outer level. A first
+  attempt spaced the step deck's edges 20 ns apart instead of 10, so that each
+  step starts from a settled far end. The model's eye fell to 69.0 mV, so the
+  difference between the rising and falling steps is the stage's own, and the
+  spacing stays at 10 ns.
+
+  The offset came from the tails of the falling steps. With the falling shape
+  kept for the first nanosecond after each edge and the rising shape after it,
+  the model's mean offset is 1.2 mV and its eye 98.3 mV. With the rising shape
+  for the first nanosecond and the falling shape after it, the offset stays at
+  21.4 mV and the eye at 73.6 mV, and 15 mV of the offset comes from beyond 3
+  ns. The deck steps each bridge with the other bridge low, so its falling
+  steps end on an outer level and its rising steps on an inner one. With the
+  other bridge high a step up ends on an outer level and is the mirror image
+  of the deck's falling step. The model gave every step down the falling shape
+  and every step up the rising one, so the slower tails all fell on steps down
+  and lifted the waveform.
+
+Step shape chosen by the level it ends on
+  The model now gives a bridge step the deck's falling shape when it ends on
+  an outer level (0 or 3) and the rising shape when it ends on an inner level,
+  whatever its sign. Sampled at the lane's phase, the model's mean offset from
+  the lane is 1.4 mV at ff_cold, 0.9 mV at tt, 1.6 mV at ss_cold and 0.5 mV at
+  ss_hot, against 21.4, 13.1, 9.3 and 12.1 mV before. On the extracted output
+  stage the model's eye is 93.2 mV against the lane's 94.0 mV at ff_cold (0.9
+  %, was 21.5 %), 93.7 mV against 89.3 mV at tt (4.9 %, was 11.1 %) and 99.4
+  mV against 93.2 mV at ss_cold (6.6 %, was 0.6 %). The widths are 1.3 %, 2.4
+  % and 0.9 % apart. At ss_hot, with the model's arithmetic applied to the
+  files of the signoff run before the change, whose lane and steps the change
+  does not touch, the eye is 92.4 mV against 85.7 mV (7.8 %, was 2.5 %).
+
+Step table of every transition
+  The step deck was lengthened to 100 ns with a second part that steps each
+  bridge with the other bridge high (1 to 3, 3 to 2, 2 to 3 and 3 to 1 at 60,
+  70, 80 and 90 ns, after an LSB rise at 50 ns), and the model took each
+  step's shape from its own transition. The table bears out the mirror image.
+  At ff_cold, 1.5 ns after their edges the steps that end on an outer level
+  had reached 0.854 to 0.874 of their value at 9.5 ns, and those that end on
+  an inner level 0.885 to 0.896. In a lane run at ff_cold the model's eye was
+  96.8 mV (3.0 %, width 2.9 %). With the lengthened deck run alone at the
+  other corners on the lanes of the signoff run before the change, it was
+  101.8 mV at tt (14.0 %), 104.4 mV at ss_cold (12.0 %) and 97.4 mV at ss_hot
+  (13.7 %). Every corner was met, but the model was further from the lane at
+  every corner than with the shape chosen by the level a step ends on, and
+  the deck took 54.6 CPU s instead of 39.3 at ff_cold. Each step but the
+  first starts 10 ns after the previous edge, 1.5 to 9.3 mV from its static
+  level at ff_cold, and carries that tail. Why the measured table does worse
+  than the mirror image of the first four steps was not found. The table was
+  reverted.
 
 Level sweep stopped on a floating node
   With the most significant segment drawn open (the planted fault), its source
@@ -357,6 +430,21 @@ Per-state offset cases sized without the logic's rounding
   logic's trip convention, and the limits are 14.25 mV at tt, 5.91 at ss_hot,
   11.81 at ss_cold and 17.63 at ff_cold.
 
+Swap-state flag and trim pull not merged
+  One attempt built the design review's D3 flag and E3 pull in the logic: a
+  status output state_error when a tap's two swap states still disagree about
+  a rail, and a single move of the comparator trim by 8 steps (about 10 mV in
+  each state) for such a tap, with the trim time-out lengthened by 12 (W + 3)
+  word clocks a pulled tap. On the logic bench, with 8 new cases, all 71 cases
+  passed and the listed miss stayed. The pull raised the largest per-state
+  difference that still trains from 14.25 to 24.57 mV at tt, 5.91 to 16.23 at
+  ss_hot, 11.81 to 22.13 at ss_cold and 17.63 to 29.32 at ff_cold, a dead
+  swap raised state_error in place of range_error, and a training at the new
+  limits took 2,002 to 2,068 word clocks from reset, above the 2,000 of row
+  reset_to_trained. It was written on the level trim and the sequencer as
+  they stood before their restructuring for the flow (Logic flow), and its
+  port onto the restructured blocks is not done, so it is not in the logic.
+
 Wait parameters hidden by Verilator
   Public parameters kept tx_logic from being inlined, so the model could not
   read W and Wc where it looked. The logic is verilated with --flatten.
@@ -383,6 +471,99 @@ XSPICE delays of 1 ns
   Bridges, d_buffer and d_cosim default to 1 ns of delay, which shifted the
   stream by 111 bits and made the edges late. Every delay is now set, and the
   data-path test checks that each edge lands between tco and tco + 30 ps.
+
+Logic flow
+----------
+
+Figures in this section come from runs of ``flow/tx_logic.sh`` (the stock
+OpenROAD flow on sky130hd) and from OpenSTA on the databases those runs left,
+with the SDC's 5 % derates.
+
+Level trim past 10 ns at the slow corner
+  The first run found the level trim's step, from the comparator's decision
+  through the trip code, the rounded mean of four trips, the next codes and
+  the drive-change compare into the wait timer, 15 ns long at ss_100C_1v60
+  against the 4 ns of ck250, with the platform's adder map building ripple
+  chains of full adders. With ABC's adders it was still 12 ns. The next trial
+  is now worked out for both decisions (tx_level_trim_trial), registered as
+  two candidates on every edge, and the held decision only selects one. The
+  paths into the candidates are timed over four cycles, which holds because
+  the search state changes only at a decision or a start and the next
+  decision comes at least eight cycles later. The logic bench gave the same
+  output, line for line.
+
+Reset release to every register in 1.5 ns
+  rst_n went from its port to the asynchronous reset of about 500 registers,
+  and its release had to reach them between its input delay after the
+  falling edge and the next rising edge. The recovery checks failed by up to
+  7 ns before the net was buffered. tx_logic now releases its reset through
+  a two-register synchroniser, which still clears every register at once.
+  Every training takes one word clock more from reset.
+
+Parity check in the sequencer's cycle
+  The held codes' parity tree ran into the sequencer's next state and its
+  timer in one cycle. parity_ok is now registered in tx_regs.
+
+Control paths timed in one cycle
+  The sequencer, the calibration and the level trim load only on steps,
+  every second ck250 edge, but were timed in one cycle and missed it by up
+  to 1.4 ns at ss_n40C_1v60. Three attempts were made.
+
+  The first registered the sequencer's timer compares and next count on the
+  edge between two steps. It kept the logic bench's output but left the rest
+  of each block's cone in one cycle.
+
+  The second clocked the three blocks through a clock gate, a step clock of
+  8 ns. The count-ahead registers then lost their middle edge and the timer
+  ran at half rate (idle to trained 52 word clocks, 31 logic-bench failures),
+  so they were taken out. The gated tree then sat 1.1 ns later than ck250's,
+  and the paths between the two trees failed setup by 1.4 ns and hold by
+  0.06 ns after repair, with the tree builder's balanced levels too. The gate
+  was dropped.
+
+  The third, kept, leaves the blocks on ck250 and times the paths between
+  registers that load only on steps over two cycles. What the sequencer reads
+  from registers that change on any edge, link_en's synchroniser and the held
+  codes' check, is first taken on a step (one word clock more from reset and
+  from wake), the sequencer registers its decoded controls with its state,
+  each block's next values are worked out apart from the step enable, and
+  the calibration reads a registered decision as the level trim does.
+
+Stream window of the plan
+  The plan holds each stream between 0.45 and 1.4 ns after ck250 rises at
+  every corner with 5 % derates, a ratio of 3.1 between the latest and the
+  earliest change, or 2.8 once the derates are taken off. sky130_fd_sc_hd's
+  delays grow 3.2 to 3.6 times from ff_n40C_1v95 to the slow Liberty for a
+  flip-flop's clock-to-output and 2.5 to 2.7 times for buffers, so a path
+  that changes late enough at the fast corner changes too late at the slow
+  one. On a routed block the streams changed 0.33 ns after the registers'
+  mean clock arrival at ff_n40C_1v95 and up to 1.29 ns at ss_n40C_1v60, and
+  the flow's hold repair stopped against setup. The serializer bench with the
+  delay forced (``make latch-window``) put every bit in place at 0.1 ns at
+  ff_cold and at 1.8 ns at ss_hot and ss_cold, and at 2.0 ns found half of
+  the latch muxes' outputs changing outside their windows, so the SDC now
+  holds the streams between 0.2 and 1.7 ns.
+
+Port budgets from the clock's port
+  With the port delays counted from ck250's port, the clock tree's 1 ns at
+  the slow corner came on top of every output, and the streams changed up to
+  2.3 ns after ck250. The ports are now timed from the registers' mean clock
+  arrival (signoff's helper in the SDC, read again in ``flow/post_cts.tcl``
+  once the tree is built), because the latch muxes and the payload's
+  registers take ck250 from the same balanced tree, and the datasheet states
+  that as an integration requirement.
+
+Detailed routing past 13 minutes
+  At 35 % core utilisation and a placement density of 0.55 the detailed
+  router started from 1,278 violations and needed 25 iterations, 796 s of
+  the flow's 1,027 s on four threads, for one last violation. At 30 % and
+  0.40 it needed five, and the flow took 522 s. Two runs from different
+  folders gave the same databases at every step and the same delays.
+
+Global routing stopped by a crash
+  The first run crashed (signal 11) in the detailed router's pin access
+  during global routing, after timing repair had worked through paths 12 ns
+  over their cycle. It has not recurred since the paths were shortened.
 
 Channel
 -------

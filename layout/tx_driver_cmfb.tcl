@@ -68,6 +68,12 @@ proc draw_tx_driver_cmfb {} {
     tx_driver_cmfb_rect metal2 20.0 7.6 20.6 13.2
     tx_driver_cmfb_rect metal2 [expr {$centre - 0.7}] 11.5 [expr {$centre + 0.7}] 17.8
 
+    # Widen the common head's met1 to 5.77 um, down over the resistor ends
+    # and up to the wide-metal spacing from the en line, for up to 3.7 mA
+    # reversing with the data at code 31. It stays in met1 so that the
+    # centre-tap via remains the only joint with ctap's met2.
+    tx_driver_cmfb_rect metal1 23.815 9.55 40.905 15.32
+
     # Place the switch, the tail and the input pair
     tx_driver_cmfb_device xtail_sw sky130_fd_pr__nfet_01v8 2.0 1.0 0 w 1 l 0.15 nf 12 viagb 100
     tx_driver_cmfb_device xtail sky130_fd_pr__nfet_01v8 2.0 4.1 0 w 1 l 0.5 nf 12

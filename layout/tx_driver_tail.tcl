@@ -72,6 +72,15 @@ proc tx_driver_tail_switch {name nf x centre flip bus_x rail_near rail_far stub}
         [expr {$gate_x + 0.235}] [expr {$stub + 0.215}]
     tx_driver_tail_via1 [expr {$gate_x + 0.02}] $stub [expr {$gate_x + 0.28}] [expr {$stub + 0.26}]
     tx_driver_tail_paint metal2 0 $stub [expr {$gate_x + 0.31}] [expr {$stub + 0.26}]
+    return $last_drain
+}
+
+# Double a switch row's rail in metal2 over its whole length, reaching a
+# further distance toward the devices, with a via1 strip along the rail
+proc tx_driver_tail_strap {x1 x2 centre flip near far {reach 0}} {
+    tx_driver_tail_span metal2 $x1 $x2 $centre $flip [expr {$near - $reach}] $far
+    tx_driver_tail_span via1 [expr {$x1 + 0.05}] [expr {$x2 - 0.05}] $centre $flip \
+        [expr {$near + 0.1}] [expr {$far - 0.1}]
 }
 
 # Draw the vss rail of a switch row over its substrate tap strip
@@ -97,9 +106,10 @@ proc draw_tx_driver_tail {} {
     set right_x2 30.3
     set nbias_x1 0.7
     set nbias_x2 1.1
-    # Source bus widths follow each segment's current at 0.65 mA/um of metal1
-    set bus_x1 [dict create s_fixed 1.4 s4 3.4 s3 4.3 s2 4.9 s1 5.5 s0 6.1]
-    set bus_x2 [dict create s_fixed 3.1 s4 4.0 s3 4.6 s2 5.2 s1 5.8 s0 6.4]
+    # Source bus widths follow each segment's current at code 31 and 0.65
+    # mA/um of metal1, 0.2 um apart so that the array keeps its place
+    set bus_x1 [dict create s_fixed 1.3 s4 3.6 s3 4.55 s2 5.15 s1 5.65 s0 6.15]
+    set bus_x2 [dict create s_fixed 3.4 s4 4.35 s3 4.95 s2 5.45 s1 5.95 s0 6.45]
     set source_net [dict create F s_fixed 4 s4 3 s3 2 s2 1 s1 0 s0]
     set rail_height [dict create s_fixed 0.6 s4 0.6 s3 0.4 s2 0.3 s1 0.3 s0 0.3]
 
@@ -121,6 +131,10 @@ proc draw_tx_driver_tail {} {
     foreach row $switch_rows {
         lassign $row centre flip devices
         tx_driver_tail_vss_rail $array_x $right_x2 $array_x 26.5 $centre $flip
+
+        # Strap the vss rail in metal2 out to the vss bus, for up to 0.87 mA
+        # where two rows share it
+        tx_driver_tail_strap $array_x $right_x1 $centre $flip -1.84 -1.04
         set x $array_x
         set rail_near 0.96
         set track 0
@@ -128,7 +142,14 @@ proc draw_tx_driver_tail {} {
             lassign $device name nf net gate
             set rail_far [expr {$rail_near + [dict get $rail_height $net]}]
             set stub [expr {$centre - 0.13 + $flip * (0.4 * $track - 0.74)}]
-            tx_driver_tail_switch $name $nf $x $centre $flip [dict get $bus_x1 $net] $rail_near $rail_far $stub
+            set rail_end [tx_driver_tail_switch $name $nf $x $centre $flip [dict get $bus_x1 $net] $rail_near $rail_far $stub]
+
+            # Strap the fixed part's and the largest segment's drain rails,
+            # up to 0.87 mA where two rows share one, in metal2 from the bus
+            if {$net in {s_fixed s4}} {
+                tx_driver_tail_strap [dict get $bus_x1 $net] $rail_end $centre $flip \
+                    $rail_near $rail_far 0.45
+            }
             if {![dict exists $bus_bottom $net]} {
                 dict set bus_bottom $net [expr {min($centre + $flip * $rail_near, $centre + $flip * $rail_far)}]
             }
@@ -176,6 +197,11 @@ proc draw_tx_driver_tail {} {
             if {$code ni $slots} continue
             set height [expr {$code eq "F" ? 0.36 : 0.26}]
             dict set track $code [list [expr {$track_top - $height}] $track_top]
+            # Raise the fixed track 0.14 um into the free space above, for up
+            # to 18 fingers (0.26 mA)
+            if {$code eq "F"} {
+                dict set track F [list [expr {$track_top - $height}] [expr {$track_top + 0.14}]]
+            }
             set track_top [expr {$track_top - $height - 0.14}]
         }
 
@@ -217,8 +243,8 @@ proc draw_tx_driver_tail {} {
             }
         }
 
-        # Run the tail rail out to the tail bus
-        tx_driver_tail_paint metal1 $array_x [expr {$y + 1.35}] $right_x2 [expr {$y + 1.85}]
+        # Run the tail rail out to the tail bus, 0.14 um clear of the source contacts
+        tx_driver_tail_paint metal1 $array_x [expr {$y + 1.27}] $right_x2 [expr {$y + 1.85}]
         tx_driver_tail_via1 [expr {$right_x1 + 0.05}] [expr {$y + 1.44}] [expr {$right_x2 - 0.05}] [expr {$y + 1.76}]
 
         # Tie the dummy gates to the tail rail
@@ -256,9 +282,13 @@ proc draw_tx_driver_tail {} {
         tx_driver_tail_via1 0.72 $stub 0.98 [expr {$stub + 0.26}]
     }
 
-    # Draw the tail bus, and the vss bus with a via array over its whole height
+    # Draw the tail and vss buses in metal1 and metal2 with a via array over
+    # their whole height, because the tail bus carries up to 2.2 mA at code 31
     set vss_top [expr {[lindex $switch_rows end 0] - 1.04}]
     tx_driver_tail_paint metal2 $right_x1 [expr {$array_bottom + 1.35}] $right_x2 $top
+    tx_driver_tail_paint metal1 $right_x1 [expr {$array_bottom + 1.35}] $right_x2 $top
+    tx_driver_tail_paint via1 [expr {$right_x1 + 0.05}] [expr {$array_bottom + 1.4}] \
+        [expr {$right_x2 - 0.05}] [expr {$top - 0.05}]
     tx_driver_tail_paint metal1 $right_x1 0 $right_x2 $vss_top
     tx_driver_tail_paint metal2 $right_x1 0 $right_x2 $vss_top
     tx_driver_tail_paint via1 [expr {$right_x1 + 0.05}] 0.05 [expr {$right_x2 - 0.05}] [expr {$vss_top - 0.05}]

@@ -1,6 +1,7 @@
 // ribtx4 bit-by-bit model
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <optional>
 #include <string>
@@ -46,7 +47,9 @@ TrainingResult train(const BlockFigures& figures, const TrainingOptions& options
 
 // Far-end waveform of a symbol stream (level indices 0..3, in the order sent).
 // Symbol k leaves the serializer at k UI plus its window's delay; the lines
-// before symbol 0 are taken to sit at its level. Needs the figures' eye part.
+// before symbol 0 are taken to sit at its level. Each bridge step takes the
+// deck's falling shape when it ends on an outer level (0 or 3) and the rising
+// shape when it ends on an inner one. Needs the figures' eye part.
 struct Waveform {
     std::vector<double> time_s;
     std::vector<double> value_v;
@@ -77,5 +80,32 @@ struct BerEstimate {
 };
 BerEstimate estimate_ber(const BlockFigures& figures, int code_msb, int code_lsb, const std::vector<int>& levels,
                          double first_symbol_start_s, double noise_rms_v, double random_jitter_s);
+
+// Bathtub: the same estimate with the sampling phase swept from span_ui before
+// the best phase to span_ui after it, the slicers held at their best-phase
+// levels. Rates are kept as log10 because the floor lies far below a double.
+struct BathtubPoint {
+    double phase_ui = 0;  // from the best phase
+    double log10_ber = 0;
+    std::array<double, 3> eye_log10_ber{};  // each slicer's share, bottom eye first
+    int worst_eye = 0;
+};
+struct Bathtub {
+    double best_phase_ui = 0;
+    double noise_rms_v = 0;
+    double random_jitter_s = 0;
+    std::vector<BathtubPoint> points;
+};
+Bathtub bathtub(const BlockFigures& figures, int code_msb, int code_lsb, const std::vector<int>& levels,
+                double first_symbol_start_s, double noise_rms_v, double random_jitter_s, int phases_per_ui = 64,
+                double span_ui = 0.75);
+
+// Width of the floor around the best phase where the rate stays at or below
+// ber, with the walls interpolated; 0 when the best phase is above it
+double bathtub_width_ui(const Bathtub& bathtub, double ber);
+
+// Slicer noise and random jitter that the datasheet's estimates assume
+constexpr double assumed_noise_rms_v = 1e-3;
+constexpr double assumed_jitter_rms_s = 2e-12;
 
 }  // namespace ribtx4::model

@@ -30,7 +30,9 @@ module tx_comp_cal #(
     logic [1:0]            rail_ones;
     logic [1:0]            beside_ones;
 
+    logic       decision_held;
     logic [4:0] kept;
+    logic       at_rail;
     logic [4:0] rail_code;
     logic [4:0] beside_code;
     logic [1:0] rail_ones_next;
@@ -39,18 +41,134 @@ module tx_comp_cal #(
     logic       rail_high;
     logic       beside_high;
 
+    // Hold the decision
+    // The comparator is clocked three steps before its decision is taken, and
+    // its synchronised decision is still for at least two ck250 cycles before
+    // that step, so the decision is registered on every edge and the search
+    // reads the register rather than the synchroniser.
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n)
+            decision_held <= 1'b0;
+        else
+            decision_held <= decision;
+    end
+
     // Keep the bit while the comparator still reads low. The code kept is the
     // highest one that reads low, next to the lowest one that reads high.
-    assign kept = decision ? result : trim;
+    assign kept = decision_held ? result : trim;
+
+    // Test both candidates for a rail ahead of the decision, which then only
+    // selects, to keep the decision out of the compare.
+    assign at_rail = decision_held ? (result == 5'd31 || result == 5'd0) : (trim == 5'd31 || trim == 5'd0);
 
     // Rail votes: three at the rail code, then three at the code beside it
     assign top_rail         = result[4];
     assign rail_code        = top_rail ? 5'd31 : 5'd0;
     assign beside_code      = top_rail ? 5'd30 : 5'd1;
-    assign rail_ones_next   = rail_ones + 2'((vote_index < 3'd3) && decision);
-    assign beside_ones_next = beside_ones + 2'((vote_index >= 3'd3) && decision);
+    assign rail_ones_next   = rail_ones + 2'((vote_index < 3'd3) && decision_held);
+    assign beside_ones_next = beside_ones + 2'((vote_index >= 3'd3) && decision_held);
     assign rail_high        = rail_ones_next >= 2'd2;
     assign beside_high      = beside_ones_next >= 2'd2;
+
+    // Next values
+    logic [4:0]            trim_on_step;
+    logic                  comp_clk_on_step;
+    logic                  done_on_step;
+    logic                  out_of_range_on_step;
+    logic                  busy_on_step;
+    logic                  voting_on_step;
+    logic [TIMER_BITS-1:0] timer_on_step;
+    logic [2:0]            bit_index_on_step;
+    logic [4:0]            result_on_step;
+    logic [2:0]            vote_index_on_step;
+    logic [1:0]            rail_ones_on_step;
+    logic [1:0]            beside_ones_on_step;
+
+    // Next values, loaded on a step
+    // The step enable is applied last, so that it reaches each register through
+    // one multiplexer rather than through the next-value logic.
+    always_comb begin
+        trim_on_step         = trim;
+        comp_clk_on_step     = comp_clk;
+        done_on_step         = done;
+        out_of_range_on_step = out_of_range;
+        busy_on_step         = busy;
+        voting_on_step       = voting;
+        timer_on_step        = timer;
+        bit_index_on_step    = bit_index;
+        result_on_step       = result;
+        vote_index_on_step   = vote_index;
+        rail_ones_on_step    = rail_ones;
+        beside_ones_on_step  = beside_ones;
+
+        comp_clk_on_step = 1'b0;
+
+        if (restart) begin
+            trim_on_step         = 5'd16;
+            done_on_step         = 1'b0;
+            out_of_range_on_step = 1'b0;
+            busy_on_step         = 1'b0;
+            timer_on_step        = '0;
+
+        // Start the search at mid-code
+        end else if (start) begin
+            done_on_step         = 1'b0;
+            out_of_range_on_step = 1'b0;
+            busy_on_step         = 1'b1;
+            voting_on_step       = 1'b0;
+            bit_index_on_step    = 3'd4;
+            result_on_step       = 5'd0;
+            trim_on_step         = 5'd16;
+            timer_on_step        = TRIAL_TIMER;
+
+        end else if (!run) begin
+            busy_on_step = 1'b0;
+
+        // Wait, then clock the comparator for one word clock
+        end else if (busy && timer != 0) begin
+            timer_on_step    = timer - 1'b1;
+            comp_clk_on_step = (timer == CLOCK_TIME);
+
+        // Take the decision
+        end else if (busy && !voting) begin
+            result_on_step = kept;
+            if (bit_index != 0) begin
+                bit_index_on_step = bit_index - 1'b1;
+                trim_on_step      = kept | (5'd1 << (bit_index - 1'b1));
+                timer_on_step     = TRIAL_TIMER;
+            end else if (at_rail) begin
+                voting_on_step      = 1'b1;
+                vote_index_on_step  = 3'd0;
+                rail_ones_on_step   = 2'd0;
+                beside_ones_on_step = 2'd0;
+                trim_on_step        = kept;
+                timer_on_step       = TRIAL_TIMER;
+            end else begin
+                trim_on_step = kept;
+                busy_on_step = 1'b0;
+                done_on_step = 1'b1;
+            end
+
+        end else if (busy) begin
+            rail_ones_on_step   = rail_ones_next;
+            beside_ones_on_step = beside_ones_next;
+            if (vote_index != 3'd5) begin
+                vote_index_on_step = vote_index + 1'b1;
+                trim_on_step       = (vote_index >= 3'd2) ? beside_code : rail_code;
+                timer_on_step      = TRIAL_TIMER;
+
+            // An offset beyond the trim range never reads across the rail pair
+            end else begin
+                busy_on_step = 1'b0;
+                if (top_rail ? (!rail_high && !beside_high) : (rail_high && beside_high)) begin
+                    out_of_range_on_step = 1'b1;
+                end else begin
+                    trim_on_step = top_rail ? 5'd30 : 5'd0;
+                    done_on_step = 1'b1;
+                end
+            end
+        end
+    end
 
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,73 +185,18 @@ module tx_comp_cal #(
             rail_ones    <= 2'd0;
             beside_ones  <= 2'd0;
         end else if (step) begin
-            comp_clk <= 1'b0;
-
-            if (restart) begin
-                trim         <= 5'd16;
-                done         <= 1'b0;
-                out_of_range <= 1'b0;
-                busy         <= 1'b0;
-                timer        <= '0;
-
-            // Start the search at mid-code
-            end else if (start) begin
-                done         <= 1'b0;
-                out_of_range <= 1'b0;
-                busy         <= 1'b1;
-                voting       <= 1'b0;
-                bit_index    <= 3'd4;
-                result       <= 5'd0;
-                trim         <= 5'd16;
-                timer        <= TRIAL_TIMER;
-
-            end else if (!run) begin
-                busy <= 1'b0;
-
-            // Wait, then clock the comparator for one word clock
-            end else if (busy && timer != 0) begin
-                timer    <= timer - 1'b1;
-                comp_clk <= (timer == CLOCK_TIME);
-
-            // Take the decision
-            end else if (busy && !voting) begin
-                result <= kept;
-                if (bit_index != 0) begin
-                    bit_index <= bit_index - 1'b1;
-                    trim      <= kept | (5'd1 << (bit_index - 1'b1));
-                    timer     <= TRIAL_TIMER;
-                end else if (kept == 5'd31 || kept == 5'd0) begin
-                    voting      <= 1'b1;
-                    vote_index  <= 3'd0;
-                    rail_ones   <= 2'd0;
-                    beside_ones <= 2'd0;
-                    trim        <= kept;
-                    timer       <= TRIAL_TIMER;
-                end else begin
-                    trim <= kept;
-                    busy <= 1'b0;
-                    done <= 1'b1;
-                end
-
-            end else if (busy) begin
-                rail_ones   <= rail_ones_next;
-                beside_ones <= beside_ones_next;
-                if (vote_index != 3'd5) begin
-                    vote_index <= vote_index + 1'b1;
-                    trim       <= (vote_index >= 3'd2) ? beside_code : rail_code;
-                    timer      <= TRIAL_TIMER;
-
-                // An offset beyond the trim range never reads across the rail pair
-                end else begin
-                    busy <= 1'b0;
-                    if (top_rail ? (!rail_high && !beside_high) : (rail_high && beside_high)) begin
-                        out_of_range <= 1'b1;
-                    end else begin
-                        trim <= top_rail ? 5'd30 : 5'd0;
-                        done <= 1'b1;
-                    end
-                end
-            end
+            trim         <= trim_on_step;
+            comp_clk     <= comp_clk_on_step;
+            done         <= done_on_step;
+            out_of_range <= out_of_range_on_step;
+            busy         <= busy_on_step;
+            voting       <= voting_on_step;
+            timer        <= timer_on_step;
+            bit_index    <= bit_index_on_step;
+            result       <= result_on_step;
+            vote_index   <= vote_index_on_step;
+            rail_ones    <= rail_ones_on_step;
+            beside_ones  <= beside_ones_on_step;
         end
     end
 

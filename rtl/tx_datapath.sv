@@ -14,6 +14,7 @@ module tx_datapath (
     logic [6:0]  prbs_state;
     logic [6:0]  prbs_next;
     logic [31:0] prbs_word;
+    logic [38:0] prbs_ahead;
     logic [31:0] word;
     logic [15:0] word_msb;
     logic [15:0] word_lsb;
@@ -34,7 +35,18 @@ module tx_datapath (
         return {state, bits};
     endfunction
 
-    assign {prbs_next, prbs_word} = prbs7_word(prbs_state);
+    // Work out the next PRBS word a cycle ahead
+    // The state moves only when a word is loaded, every second edge, so the
+    // word and next state registered on the edge between are those of the
+    // present state, and the load reads a register rather than the xor tree.
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n)
+            prbs_ahead <= prbs7_word(7'h7f);
+        else
+            prbs_ahead <= prbs7_word(prbs_state);
+    end
+
+    assign {prbs_next, prbs_word} = prbs_ahead;
     assign word = prbs_en ? prbs_word : data;
 
     // Gray pairs to binary streams

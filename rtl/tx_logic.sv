@@ -39,9 +39,13 @@ module tx_logic #(
         $error("tx_logic: each wait must be at least 1 word clock, and WAIT_CODE at most 700");
     end
 
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic [1:0] link_sync;
     logic [1:0] decision_sync;
     logic       link;
+    logic       link_step;
+    logic       held_ready;
     logic       decision;
     logic       step;
 
@@ -88,9 +92,21 @@ module tx_logic #(
     logic [31:0] datapath_word;
     logic        datapath_prbs;
 
-    // Synchronise link_en and the comparator decision
+    // Release the reset on ck250
+    // rst_n clears every register at once, and its release reaches them from
+    // this synchroniser, a whole ck250 cycle ahead of the next edge.
     always_ff @(posedge ck250 or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Synchronise link_en and the comparator decision
+    always_ff @(posedge ck250 or negedge reset_n) begin
+        if (!reset_n) begin
             link_sync     <= 2'b00;
             decision_sync <= 2'b00;
         end else begin
@@ -102,6 +118,19 @@ module tx_logic #(
     assign link     = link_sync[1];
     assign decision = decision_sync[1];
 
+    // Hand link_en and the held codes' check to the control on a step
+    // The sequencer loads only on steps and its paths take two cycles, so what
+    // it reads from registers that change on any edge is first taken on a step.
+    always_ff @(posedge ck250 or negedge reset_n) begin
+        if (!reset_n) begin
+            link_step  <= 1'b0;
+            held_ready <= 1'b0;
+        end else if (step) begin
+            link_step  <= link;
+            held_ready <= held_valid_bit && held_parity_ok;
+        end
+    end
+
     // Advance the control once a word clock, on the edge where a word is loaded
     assign step = !word_clock;
 
@@ -111,10 +140,10 @@ module tx_logic #(
         .WAIT_WAKE   (WAIT_WAKE)
     ) sequencer (
         .ck250            (ck250),
-        .rst_n            (rst_n),
+        .rst_n            (reset_n),
         .step             (step),
-        .link             (link),
-        .held_valid       (held_valid_bit && held_parity_ok),
+        .link             (link_step),
+        .held_valid       (held_ready),
         .cal_done         (cal_done),
         .cal_out_of_range (cal_out_of_range),
         .trim_done        (trim_done),
@@ -139,7 +168,7 @@ module tx_logic #(
 
     tx_regs regs (
         .ck250            (ck250),
-        .rst_n            (rst_n),
+        .rst_n            (reset_n),
         .store            (store),
         .clear_valid      (clear_valid),
         .store_msb        (trim_msb),
@@ -156,7 +185,7 @@ module tx_logic #(
         .WAIT_COMPARATOR (WAIT_COMPARATOR)
     ) comp_cal (
         .ck250        (ck250),
-        .rst_n        (rst_n),
+        .rst_n        (reset_n),
         .step         (step),
         .restart      (restart),
         .start        (start_cal),
@@ -173,7 +202,7 @@ module tx_logic #(
         .WAIT_COMPARATOR (WAIT_COMPARATOR)
     ) level_trim (
         .ck250       (ck250),
-        .rst_n       (rst_n),
+        .rst_n       (reset_n),
         .step        (step),
         .restart     (restart),
         .start       (start_trim),
@@ -199,7 +228,7 @@ module tx_logic #(
 
     tx_datapath datapath (
         .ck250      (ck250),
-        .rst_n      (rst_n),
+        .rst_n      (reset_n),
         .prbs_en    (datapath_prbs),
         .data       (datapath_word),
         .word_clock (word_clock),
@@ -208,8 +237,8 @@ module tx_logic #(
     );
 
     // Register the controls
-    always_ff @(posedge ck250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ck250 or negedge reset_n) begin
+        if (!reset_n) begin
             driver_en    <= 1'b0;
             trim_m       <= 5'd16;
             trim_l       <= 5'd16;

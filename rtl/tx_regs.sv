@@ -38,6 +38,13 @@ module tx_regs (
     end
 
     // Check parity
-    assign parity_ok = ~^{code_msb, code_lsb, code_comparator, parity};
+    // The check is registered to keep its xor tree out of the sequencer's
+    // cycle, so it follows a store or an upset one ck250 cycle later.
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n)
+            parity_ok <= 1'b1;
+        else
+            parity_ok <= ~^{code_msb, code_lsb, code_comparator, parity};
+    end
 
 endmodule

@@ -136,6 +136,31 @@ module tx_sequencer #(
     end
 
     // State, time in state and flags
+    // Next values
+    logic [3:0]  state_on_step;
+    logic [15:0] timer_on_step;
+    logic        cal_timeout_on_step;
+    logic        trim_timeout_on_step;
+    logic        range_error_on_step;
+
+    // Next values, loaded on a step
+    // The step enable is applied last, so that it reaches each register through
+    // one multiplexer rather than through the next-value logic.
+    always_comb begin
+        state_on_step        = state;
+        timer_on_step        = timer;
+        cal_timeout_on_step  = cal_timeout;
+        trim_timeout_on_step = trim_timeout;
+        range_error_on_step  = range_error;
+
+        state_on_step = next_state;
+        if (next_state != state) timer_on_step = 16'd0;
+        else if (timer != 16'hffff) timer_on_step = timer + 1'b1;
+        if (set_cal_timeout)  cal_timeout_on_step  = 1'b1;
+        if (set_trim_timeout) trim_timeout_on_step = 1'b1;
+        if (set_range_error)  range_error_on_step  = 1'b1;
+    end
+
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
             state        <= OFF;
@@ -144,23 +169,67 @@ module tx_sequencer #(
             trim_timeout <= 1'b0;
             range_error  <= 1'b0;
         end else if (step) begin
-            state <= next_state;
-            if (next_state != state) timer <= 16'd0;
-            else if (timer != 16'hffff) timer <= timer + 1'b1;
-            if (set_cal_timeout)  cal_timeout  <= 1'b1;
-            if (set_trim_timeout) trim_timeout <= 1'b1;
-            if (set_range_error)  range_error  <= 1'b1;
+            state        <= state_on_step;
+            timer        <= timer_on_step;
+            cal_timeout  <= cal_timeout_on_step;
+            trim_timeout <= trim_timeout_on_step;
+            range_error  <= range_error_on_step;
         end
     end
 
     // Decode controls
-    assign driver_on     = state == SETTLE || state == COMP_CAL || state == LEVEL_TRIM
-                        || state == TRAINED || state == WAKE;
-    assign comparator_on = state == SETTLE || state == COMP_CAL || state == LEVEL_TRIM;
-    assign short_inputs  = state == SETTLE || state == COMP_CAL;
-    assign calibrating   = state == COMP_CAL;
-    assign trimming      = state == LEVEL_TRIM;
-    assign held_codes    = state == TRAINED || state == IDLE || state == WAKE;
-    assign trained       = state == TRAINED;
+    // Each control is registered with the state from its next value, so that
+    // the data path and the output registers, which load on every edge, read
+    // a register rather than the decode.
+    // Next values
+    logic  driver_on_on_step;
+    logic  comparator_on_on_step;
+    logic  short_inputs_on_step;
+    logic  calibrating_on_step;
+    logic  trimming_on_step;
+    logic  held_codes_on_step;
+    logic  trained_on_step;
+
+    // Next values, loaded on a step
+    // The step enable is applied last, so that it reaches each register through
+    // one multiplexer rather than through the next-value logic.
+    always_comb begin
+        driver_on_on_step     = driver_on;
+        comparator_on_on_step = comparator_on;
+        short_inputs_on_step  = short_inputs;
+        calibrating_on_step   = calibrating;
+        trimming_on_step      = trimming;
+        held_codes_on_step    = held_codes;
+        trained_on_step       = trained;
+
+        driver_on_on_step     = next_state == SETTLE || next_state == COMP_CAL || next_state == LEVEL_TRIM
+                      || next_state == TRAINED || next_state == WAKE;
+        comparator_on_on_step = next_state == SETTLE || next_state == COMP_CAL || next_state == LEVEL_TRIM;
+        short_inputs_on_step  = next_state == SETTLE || next_state == COMP_CAL;
+        calibrating_on_step   = next_state == COMP_CAL;
+        trimming_on_step      = next_state == LEVEL_TRIM;
+        held_codes_on_step    = next_state == TRAINED || next_state == IDLE || next_state == WAKE;
+        trained_on_step       = next_state == TRAINED;
+    end
+
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n) begin
+            driver_on     <= 1'b0;
+            comparator_on <= 1'b0;
+            short_inputs  <= 1'b0;
+            calibrating   <= 1'b0;
+            trimming      <= 1'b0;
+            held_codes    <= 1'b0;
+            trained       <= 1'b0;
+        end else if (step) begin
+            driver_on     <= driver_on_on_step;
+            comparator_on <= comparator_on_on_step;
+            short_inputs  <= short_inputs_on_step;
+            calibrating   <= calibrating_on_step;
+            trimming      <= trimming_on_step;
+            held_codes    <= held_codes_on_step;
+            trained       <= trained_on_step;
+        end
+    end
 
 endmodule

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 out=${1:-build/lane}
 
 # Check the tools
-for tool in ngspice iverilog verilator magic signoff cmake; do
+for tool in ngspice iverilog verilator magic netgen signoff cmake; do
   command -v "$tool" >/dev/null || { echo "lane: $tool is missing; install it before you run the lane"; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "lane: the sky130A kit is missing under PDK_ROOT"; exit 1; }
@@ -39,5 +39,5 @@ if [ ! -s "$eye" ]; then
 fi
 echo "lane: figures of this run (rows are judged by make check)"
 cat "$out/spec/table.md" 2>/dev/null || cat "$out.log"
-gnuplot -e "data='$eye'; out='doc/eye_tt.png'; label='Far-end eye at tt, schematic, bench lane (make lane)'" doc/plots/eye.gp
+gnuplot -e "data='$eye'; out='doc/eye_tt.png'; label='Far-end eye at tt, extracted output stage, bench lane (make lane)'" doc/plots/eye.gp
 echo "lane: eye plot written to doc/eye_tt.png"

@@ -3,12 +3,14 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "model/analog.hpp"
@@ -275,6 +277,38 @@ TEST_CASE("the model's eye opens by the far-end level spacing", "[model]") {
     }
 }
 
+TEST_CASE("a step towards an outer level takes the falling shape", "[model]") {
+    BlockFigures figures = linear_figures();
+    add_eye_steps(figures, 20);
+
+    // Ramp the falling steps over 1 ns and the rising ones over 100 ps
+    std::vector<double> slow(400);
+    for (size_t i = 0; i < slow.size(); ++i)
+        slow[i] = -std::min(1.0, static_cast<double>(i) / 200);
+    figures.eye->far_step_msb_fall_v = slow;
+    figures.eye->far_step_lsb_fall_v = slow;
+    const auto far = far_levels(figures.levels, 16, 16);
+    const double ui = figures.word_clock_s / 16;
+
+    // Sample half way along the slow ramp of the second symbol
+    const auto halfway = [&](int from, int to) {
+        const auto wave = far_waveform(figures, 16, 16, {from, to});
+        const auto sample = static_cast<size_t>(std::lround((ui + 0.5e-9) / figures.eye->step_dt_s));
+        return wave.value_v.at(sample);
+    };
+    const struct {
+        int from;
+        int to;
+        bool outward;
+    } steps[] = {{0, 2, false}, {2, 0, true}, {1, 3, true}, {3, 1, false},
+                 {0, 1, false}, {1, 0, true}, {2, 3, true}, {3, 2, false}};
+    for (const auto& step : steps) {
+        INFO("level " << step.from << " to " << step.to);
+        const double expected = step.outward ? 0.5 * (far[step.from] + far[step.to]) : far[step.to];
+        CHECK(halfway(step.from, step.to) == Approx(expected).margin(1e-9));
+    }
+}
+
 TEST_CASE("the error-rate estimate follows the Gaussian tail", "[model]") {
     BlockFigures figures = linear_figures();
     add_eye_steps(figures, 2);
@@ -293,4 +327,78 @@ TEST_CASE("the error-rate estimate follows the Gaussian tail", "[model]") {
     CHECK(estimate.ber == Approx(0.75 * 0.5 * std::erfc(3 / std::sqrt(2.0))).epsilon(0.01));
     CHECK(estimate.noise_rms_v == sigma);
     CHECK_THROWS(estimate_ber(figures, 16, 16, levels, 0, -1e-3, 0));
+}
+
+TEST_CASE("the bathtub floor follows the Gaussian tail and its walls reach one half", "[model]") {
+    BlockFigures figures = linear_figures();
+    add_eye_steps(figures, 20);  // 100 ps ramps
+
+    // Steps of one level only, so that every edge crosses a slicer half way
+    const std::vector<int> staircase{0, 1, 2, 3, 2, 1};
+    std::vector<int> levels;
+    for (int i = 0; i < 20; ++i)
+        levels.insert(levels.end(), staircase.begin(), staircase.end());
+    const auto far = far_levels(figures.levels, 16, 16);
+    const double half_spacing = 0.5 * (far[1] - far[0]);
+
+    // Inner levels have two tails and outer ones one, and Gray coding halves the symbol errors
+    const double q3 = 0.5 * std::erfc(3 / std::sqrt(2.0));
+    const Bathtub tub = bathtub(figures, 16, 16, levels, 0, half_spacing / 3, 0);
+    REQUIRE(tub.points.size() == 97);
+    const BathtubPoint& centre = tub.points[48];
+    CHECK(centre.phase_ui == 0);
+    CHECK(centre.log10_ber == Approx(std::log10(5.0 / 6 * q3)).epsilon(1e-3));
+    CHECK(centre.eye_log10_ber[0] == Approx(std::log10(0.25 * q3)).epsilon(1e-3));
+    CHECK(centre.eye_log10_ber[1] == Approx(std::log10(q3 / 3)).epsilon(1e-3));
+    CHECK(centre.eye_log10_ber[2] == Approx(std::log10(0.25 * q3)).epsilon(1e-3));
+    CHECK(std::pow(10, centre.log10_ber) ==
+          Approx(estimate_ber(figures, 16, 16, levels, 0, half_spacing / 3, 0).ber).epsilon(1e-9));
+
+    // On the edges each symbol sits on a slicer, and beyond them on its neighbour's level
+    const double edge_ui = 0.5;
+    for (const auto& point : tub.points)
+        if (std::fabs(point.phase_ui) == edge_ui)
+            CHECK(std::pow(10, point.log10_ber) == Approx(0.25).margin(0.005));
+    CHECK(std::pow(10, tub.points.front().log10_ber) == Approx(0.5).margin(0.005));
+    CHECK(std::pow(10, tub.points.back().log10_ber) == Approx(0.5).margin(0.005));
+
+    // Far below the range of a double the floor keeps its slope
+    const double x = 60;
+    const Bathtub deep = bathtub(figures, 16, 16, levels, 0, half_spacing / x, 0);
+    const double log10_tail = (-0.5 * x * x - std::log(x * std::sqrt(2 * M_PI))) / std::log(10.0);
+    CHECK(deep.points[48].log10_ber == Approx(std::log10(5.0 / 6) + log10_tail).epsilon(1e-5));
+    const double width = bathtub_width_ui(deep, 1e-12);
+    std::cout << "bathtub: floor " << deep.points[48].log10_ber << ", width at 1e-12 " << width << " UI" << std::endl;
+    CHECK(width > 0.8);
+    CHECK(width < 1.0);
+    CHECK(bathtub_width_ui(tub, 1e-12) == 0);
+    CHECK(bathtub_width_ui(bathtub(figures, 16, 16, levels, 0, half_spacing / x, 5e-12), 1e-12) < width);
+
+    CHECK_THROWS(bathtub(figures, 16, 16, levels, 0, -1e-3, 0));
+    CHECK_THROWS(bathtub(figures, 16, 16, levels, 0, 1e-3, -1e-12));
+}
+
+TEST_CASE("the bathtub names the smallest eye as the worst", "[model]") {
+    BlockFigures figures = linear_figures();
+    add_eye_steps(figures, 20);
+    std::vector<int> levels;
+    for (int i = 0; i < 8; ++i)
+        levels.insert(levels.end(), every_transition.begin(), every_transition.end());
+
+    // LSB code high: middle eye smallest; MSB code high: the outer two
+    for (const auto& [code_msb, code_lsb, middle_worst] : {std::tuple{0, 31, true}, std::tuple{31, 0, false}}) {
+        const auto far = far_levels(figures.levels, code_msb, code_lsb);
+        const double smallest = std::min({far[1] - far[0], far[2] - far[1], far[3] - far[2]});
+        const Bathtub tub = bathtub(figures, code_msb, code_lsb, levels, 0, smallest / 8, 1e-12);
+        const BathtubPoint& centre = tub.points[48];
+        INFO("codes " << code_msb << "/" << code_lsb);
+        if (middle_worst) {
+            CHECK(centre.worst_eye == 1);
+            CHECK(centre.eye_log10_ber[1] > centre.eye_log10_ber[0] + 3);
+        } else {
+            CHECK(centre.worst_eye != 1);
+            CHECK(centre.eye_log10_ber[centre.worst_eye] > centre.eye_log10_ber[1] + 3);
+        }
+        CHECK(centre.log10_ber >= centre.eye_log10_ber[centre.worst_eye]);
+    }
 }

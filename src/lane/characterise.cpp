@@ -8,6 +8,7 @@
 #include <stdexcept>
 
 #include "measure/measure.hpp"
+#include "measure/parameters.hpp"
 #include "measure/waveform.hpp"
 
 namespace ribtx4 {
@@ -143,14 +144,10 @@ void collect_window_edges(const std::vector<Crossing>& edges, const std::string&
 
 }  // namespace
 
-double logic_clock_to_output(const std::string& process)
+double logic_clock_to_output(const Corner& corner)
 {
-    // Estimates from the standard-cell Liberty until the flow gives its own delays
-    if (process == "ss")
-        return 1.4e-9;
-    if (process == "ff")
-        return 0.45e-9;
-    return 0.8e-9;
+    const std::string path = corner.root + "/" + logic_delays_file;
+    return read_spice_parameter(path, "tco_" + corner.name);
 }
 
 Parameters code_parameters(const Codes& codes)

@@ -43,8 +43,10 @@ struct StepFigures {
 constexpr double word_clock_s = 8e-9;
 constexpr double unit_interval_s = 0.5e-9;
 
-// Clock-to-output of the logic's 250 MHz stage at the corner's process
-double logic_clock_to_output(const std::string& process);
+// Clock-to-output of the logic's 250 MHz stage at the corner, from the
+// routed block's timing that flow/tx_logic.sh writes
+constexpr const char* logic_delays_file = "flow/tx_logic_delays.spice";
+double logic_clock_to_output(const Corner& corner);
 
 // Header parameters of the codes
 Parameters code_parameters(const Codes& codes);

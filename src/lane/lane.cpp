@@ -83,7 +83,7 @@ void run_lane(Simulator& simulator, const Corner& corner, const Codes& codes)
     std::filesystem::create_symlink(compiled, link);
 
     Parameters parameters = code_parameters(codes);
-    parameters.push_back({"tco", spice_number(logic_clock_to_output(corner.process))});
+    parameters.push_back({"tco", spice_number(logic_clock_to_output(corner))});
     parameters.push_back({"stop", spice_number(stop_s)});
     simulator.run_deck("lane", "lane.sp", parameters);
 }

@@ -14,10 +14,6 @@ using namespace ribtx4;
 
 namespace {
 
-// Assumptions of the error-rate estimate, at the far-end slicer
-constexpr double assumed_noise_rms_v = 1e-3;
-constexpr double assumed_jitter_rms_s = 2e-12;
-
 void print_levels(Simulator& simulator, const std::string& label, const StaticLevels& levels)
 {
     std::ostringstream line;
@@ -137,7 +133,7 @@ int main(int argc, char** argv)
         if (mode == "lane") {
             lane_run = std::async(std::launch::async, [&] { run_lane(simulator, corner, codes); });
             eye_run = std::async(std::launch::async, [&] {
-                eye_steps(simulator, codes, logic_clock_to_output(corner.process), figures);
+                eye_steps(simulator, codes, logic_clock_to_output(corner), figures);
                 model::write_figures(figures, figures_path);
                 simulator.say("block figures with the eye part written to " + figures_path);
             });
@@ -176,7 +172,7 @@ int main(int argc, char** argv)
         const model::EyeFigures model_eye =
             model::model_eye(figures, codes.msb, codes.lsb, lane.symbols, start);
         const model::BerEstimate ber = model::estimate_ber(figures, codes.msb, codes.lsb, lane.symbols, start,
-                                                           assumed_noise_rms_v, assumed_jitter_rms_s);
+                                                           model::assumed_noise_rms_v, model::assumed_jitter_rms_s);
         std::cout << "# model\n"
                   << "model_eye_height_mv = " << model_eye.height_mv << "\n"
                   << "model_eye_width_ui = " << model_eye.width_ui << "\n"

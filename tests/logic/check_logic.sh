@@ -9,7 +9,7 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 check=${1:-}
 work=${2:-$root/build/logic}
-rtl=(tx_logic.sv tx_sequencer.sv tx_regs.sv tx_comp_cal.sv tx_level_trim.sv tx_datapath.sv)
+rtl=(tx_logic.sv tx_sequencer.sv tx_regs.sv tx_comp_cal.sv tx_level_trim.sv tx_level_trim_trial.sv tx_datapath.sv)
 rtl=("${rtl[@]/#/$root/rtl/}")
 
 need() {

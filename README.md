@@ -1,6 +1,8 @@
 # ribtx4
 
-ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 32-bit word at 125 MHz, for the instrument links of a spacecraft payload chip. It runs from 1.8 V ±5 % over -50 to 125 °C. A current-steering bridge driver with common-mode feedback drives a 100 Ω back-terminated pad pair, and a comparator trims the four levels on chip against a resistor ladder, comparing each level in both input polarities so that its own offset cancels. The trim runs in the logic (tx_logic), and a bit-by-bit C++ model around the Verilated logic trains it in every bench from block figures simulated at the same corner. The output stage is drawn in Magic, and every bench that holds it simulates its extracted layout.
+ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 32-bit word at 125 MHz, for the instrument links of a spacecraft payload chip. It runs from 1.8 V ±5 % over -50 to 125 °C. A current-steering bridge driver with common-mode feedback drives a 100 Ω back-terminated pad pair, and a comparator trims the four levels on chip against a resistor ladder, comparing each level in both input polarities so that its own offset cancels. The trim runs in the logic (tx_logic), and a bit-by-bit C++ model around the Verilated logic trains it in every bench from block figures simulated at the same corner. The output stage is drawn in Magic, and every bench that holds it simulates its extracted layout. The logic goes through the stock OpenROAD flow, and the lane takes its clock-to-output delays from the routed block.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, modes, timing, the figures over corners, and the SiGe original set beside this design with the four changes argued by simulation.
 
 ```
  data[31:0] --> tx_datapath: Gray map, PRBS7, gearbox --8 MSB--> 4 x tx_latch_mux2 --> tx_mux4 --> 2 x tx_predriver --+
@@ -81,7 +83,7 @@ The plots come from the same CI run (`make plots`): the far-end eyes of bench la
 
 ## Using it
 
-You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, Verilator 5, Magic 8.3 and Netgen 1.5, the sky130A kit under `$PDK_ROOT`, `$PYTHON_EXE` with the klayout module (for the layout picture only), and Debian's packages cmake, g++, pkg-config, catch2, libfftw3-dev, nlohmann-json3-dev and gnuplot-nox. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models, Icarus Verilog 13, Verilator 5, Magic 8.3 and Netgen 1.5, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, `$PYTHON_EXE` with the klayout module (for the layout picture only), and Debian's packages cmake, g++, pkg-config, catch2, libfftw3-dev, nlohmann-json3-dev and gnuplot-nox. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -90,19 +92,23 @@ You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models,
 | `make layout extract` | draws tx_driver in Magic into `build/layout/tx_driver.gds`, and extracts it with its fingers merged into `build/layout/tx_driver_extracted.spice` (`make check` does both) |
 | `make layout-plot` | draws `doc/tx_driver_layout.png` from the GDS |
 | `make logic-bench` | the logic bench alone: training cases around the model and the Icarus reset test |
+| `make flow` | tx_logic through the stock flow, rewriting `flow/tx_logic_delays.spice` (about 18 minutes on 4 threads) |
+| `make compare` | the four comparisons with the SiGe original, outside CI (about 17 minutes on two cores) |
+| `make bathtub` | the model's bathtub at tt from a whole `signoff run`, into `doc/bathtub_tt.png` |
+| `make latch-window` | the serializer bench with the logic's delay forced late and early, outside CI |
 | `make plots` | the eye plots at tt and ss_cold and the training trace, from a whole `signoff run` left in `build/signoff/ribtx4` |
 | `make crossed-corners` | serializer and wake at six crossed corners outside CI (results in `doc/crossed_corners.rst`) |
 
-The C++ tests need ngspice on the path: they simulate small decks of their own (an RC for the raw-file reader, the channel's .ac and pulse runs, and the co-simulated data path). CI (`.ci/run`) installs the Debian packages, checks that the other tools (Magic and Netgen among them) are present, runs `make check` and prints `signoff/pending`.
+The C++ tests need ngspice on the path: they simulate small decks of their own (an RC for the raw-file reader, the channel's .ac and pulse runs, and the co-simulated data path). CI (`.ci/run`) installs the Debian packages, checks that the other tools (Magic, Netgen, OpenROAD, Yosys and the flow among them) are present, runs `make check` and prints `signoff/pending`.
 
 ## Logic
 
-tx_logic (rtl/) holds the data path, the sequencer, the register block, the comparator calibration and the level-trim loop. It runs on CK250 and advances its control once a word clock (CK250 divided by two, 8 ns). Every output is registered.
+tx_logic (rtl/) holds the data path, the sequencer, the register block, the comparator calibration and the level-trim loop. It runs on CK250 and advances its control once a word clock (CK250 divided by two, 8 ns), on the edges where step is high. Every output is registered, and rst_n is released inside through a two-register synchroniser.
 
 | Port | Direction | Function |
 |---|---|---|
 | ck250 | in | 250 MHz clock |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low, released through a synchroniser |
 | link_en | in | lane wanted; low puts a trained lane into IDLE with its codes held |
 | prbs_en | in | PRBS7 (x^7 + x^6 + 1) in place of data |
 | data[31:0] | in | word, the first bit pair leaving first, the first bit of a pair the Gray MSB |
@@ -129,6 +135,27 @@ Training runs in this order. The comparator trim is found by successive approxim
 
 The trained codes are held with a valid bit and a parity bit. The valid bit is set only on entering TRAINED and cleared on reset and on every entry to SETTLE, and link_en falling before TRAINED returns to OFF, so half-trained codes are never woken. A wake with valid codes and good parity applies them with the enable and asserts trained after WAIT_WAKE word clocks; otherwise it trains fully.
 
+## Logic flow
+
+`flow/tx_logic.sh` takes rtl/ through OpenROAD-flow-scripts as installed in `$FLOW_HOME` (platform sky130hd, `flow/config.mk`, no edit of the flow), with CORNERS = slow fast, ss_100C_1v60 and ff_n40C_1v95 from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`, and 5 % derates on cells and nets in `flow/tx_logic.sdc`. The flow's `make lvs` fails as installed and is not run. `flow/report.tcl` then times the routed block from the flow's final database and parasitics, and prints the worst slacks and the router's violations as the bench flow's figures.
+
+sky130_fd_sc_hd's Liberty covers 1.60 V at 100 and -40 °C and 1.95 V at -40 and 100 °C. By its own delay tables a cell at the lane's 1.71 V and -50 °C is still 10 to 23 % faster than at ss_100C_1v60, and 125 °C slows it by at most 0.1 % over 100 °C, so ss_100C_1v60 is judged for every slow corner and ss_n40C_1v60 is printed beside it. ff_n40C_1v95 and ff_100C_1v95 are both judged for the fast corner, 1.89 V at -50 and 125 °C (the script's header gives the figures).
+
+| Clock or port group | Constraint |
+|---|---|
+| ck250 | 4 ns |
+| word clock | 8 ns, a virtual clock for the controls |
+| sequencer, calibration, level trim and held codes | paths between registers that load only on steps take two cycles |
+| level trim's candidates | paths from the search state take four cycles |
+| msb, lsb | change 0.2 to 1.7 ns after the registers' mean CK250 arrival |
+| data, prbs_en | 0.1 to 1.0 ns after the mean CK250 arrival |
+| controls, status, word_clock | settle by the next word-clock edge |
+| rst_n, link_en, comp_out | asynchronous, one period to the first synchroniser stage, no hold |
+
+The stream window is the latch muxes' own with 100 ps kept on each side (`make latch-window`), in place of the 0.45 to 1.4 ns that the plan gave, which sky130_fd_sc_hd's spread between the slow and fast Liberty cannot hold (see the design failures, Logic flow). The ports are timed from the registers' mean clock arrival, so CK250 must reach tx_logic's registers and the latch muxes' clock buffers from one balanced tree.
+
+The flow writes the streams' clock-to-output delays to `flow/tx_logic_delays.spice` (with `make flow`), which the lane program and the serializer bench read: the latest change of the slow Liberty at its own temperature for ss_hot and ss_cold, the earliest of ff_n40C_1v95 for ff_cold, and the middle of the typical Liberty's window for tt. The bench flow fails when its own delays differ from the committed file.
+
 ## Output stage layout
 
 tx_driver is drawn in Magic by `layout/tx_driver.tcl`, which sources one script for each sub-block (as `circuits/` holds one subcircuit a file) and places the kit's own device generators (`magic::gencell` of the sky130_fd_pr devices), wired by explicit rectangles and vias with no router. Every placement is computed from the sub-cells' sizes and every wire end from their pin labels, so a sub-cell can change without the top level being edited.
@@ -143,7 +170,7 @@ tx_driver is drawn in Magic by `layout/tx_driver.tcl`, which sources one script 
 | tx_driver_gate | 4.3 x 7.0 | one gate tile, placed 11 times in two rows |
 | tx_driver | 195.4 x 207.0 | tails on the vss strap at the bottom, the three bridge slices stacked on the pad axis, the CMFB below them between the mirrored pad lines, the top sources under the vdd strap, gates and bias beside the tails |
 
-The supply, tail and top straps carry direct current and are sized at 0.65 mA/µm in met1 and met2 and 1.5 mA/µm in met3 and met4 at the nominal tail currents, about a quarter of the technology LEF's figures at 90 °C (2.8 and 6.8 mA/µm), to leave room for 125 °C. At code 31 the tail cell's tail bus and its largest segment's bus carry up to 0.77 mA/µm. Every via array on those paths carries at most a quarter of the LEF's figure for its cut (0.072 mA a via1 cut, 0.12 mA a via2 or via3 cut). The termination and pad lines carry current that reverses with the data, 2.7 mA at most.
+The supply, tail and top straps carry direct current and are sized at 0.65 mA/µm in met1 and met2 and 1.5 mA/µm in met3 and met4 at the nominal tail currents, about a quarter of the technology LEF's figures at 90 °C (2.8 and 6.8 mA/µm), to leave room for 125 °C. Inside the tail cell no strap carries more than 0.62 mA/µm, even at code 31, where a tail carries up to 2.16 mA. The top level's 4 µm met3 vss strap was sized for the nominal 5.4 mA and carries about 1.6 mA/µm at code 31 (6.5 mA), against the 1.5 used for sizing. Every via array on those paths carries at most a quarter of the LEF's figure for its cut (0.072 mA a via1 cut, 0.12 mA a via2 or via3 cut). The termination and pad lines carry current that reverses with the data, 2.7 mA at the nominal current and up to 3.7 mA at code 31, and the termination's common head is sized for the latter.
 
 `make layout extract` writes `build/layout/tx_driver.gds`, extracts its capacitance with Magic, and merges each transistor's fingers back into one instance with nf (`build/bin/ribtx4_merge_fingers`), keeping every capacitor that Magic finds. Magic writes each finger as a device of its own (2,395 in place of the schematic's 159), which would make the lane several times slower, while ngspice evaluates an nf instance once. Both configurations name this netlist as the cell's `extracted`, so signoff checks it against the schematic and against Magic's own capacitance, and runs its own DRC and LVS on the GDS in `signoff/tx_driver.toml`. Every bench of `signoff/ribtx4.toml` that holds the output stage (wake, serializer, train and lane) then simulates its extracted layout, with the other blocks as schematics. The comparator bench holds no output stage.
 
@@ -158,7 +185,7 @@ The benches `train` and `lane` are one C++ program (`build/bin/ribtx4`) that sig
 1. Characterisation on transistors, with the decks side by side: the level tables by code (benches/train_levels.sp), the enable and code-step transients (benches/train_steps.sp) and the comparator bench (benches/comparator.sp) without the untrimmed offset and the decision time, which the model does not use (deck parameter model_only).
 2. Training on the model: the Verilated tx_logic is stepped one word clock at a time against these figures, from reset to TRAINED or a flag, then through IDLE and a wake. The model flags a level table that is not monotonic and a measured settling longer than W, Wc or the wake wait.
 3. The transistor levels at the codes that the logic found and at code 16 (benches/static_levels.sp).
-4. Bench lane only, started as soon as the codes are known and beside step 3: the transistor lane at the logic's codes for 86 ns (benches/lane.sp), and beside it the far-end level steps and the serializer's window delays for the model's eye (benches/lane_steps.sp, benches/lane_windows.sp). PRBS7 comes from the co-simulated data path (Icarus through d_cosim, outputs delayed by 0.45 ns at ff, 0.8 ns at tt and 1.4 ns at ss after CK250 rises, then 100 ps edges through 1 kΩ), through the latch muxes, 4:1 muxes, predrivers and output stage, with the comparator and ladder loading the pads, 200 fF at each pad, the channel and a floating 100 Ω far end. The program slices the far-end differential voltage at the mid-points of the trained static levels, picks the sampling phase with the fewest errors, and checks the bits against PRBS7. The model then builds the far-end waveform of the same symbols from the level steps and window delays and measures its eye the same way.
+4. Bench lane only, started as soon as the codes are known and beside step 3: the transistor lane at the logic's codes for 86 ns (benches/lane.sp), and beside it the far-end level steps and the serializer's window delays for the model's eye (benches/lane_steps.sp, benches/lane_windows.sp). PRBS7 comes from the co-simulated data path (Icarus through d_cosim, outputs delayed after CK250 rises by the routed logic's clock-to-output delays at the corner, read from `flow/tx_logic_delays.spice`, then 100 ps edges through 1 kΩ), through the latch muxes, 4:1 muxes, predrivers and output stage, with the comparator and ladder loading the pads, 200 fF at each pad, the channel and a floating 100 Ω far end. The program slices the far-end differential voltage at the mid-points of the trained static levels, picks the sampling phase with the fewest errors, and checks the bits against PRBS7. The model then builds the far-end waveform of the same symbols from the level steps and window delays and measures its eye the same way.
 
 | Figure | Source | Definition |
 |---|---|---|
@@ -178,6 +205,7 @@ The benches `train` and `lane` are one C++ program (`build/bin/ribtx4`) that sig
 | lane | command, every corner | characterisation, training on the model, then 86 ns of the transistor lane with PRBS7 through the channel, and the model's eye beside it |
 | train | command, every corner and 8 mismatch samples | characterisation, training on the model, then static levels at the trained codes and at code 16 |
 | logic | command, no corners | 63 training cases closing the logic's loops around the model on tables in tests/cases/logic, and the Icarus reset test of tx_logic |
+| flow | command, no corners | tx_logic through the stock OpenROAD flow on sky130hd, timed on the routed block with 5 % derates; fails when its clock-to-output delays differ from `flow/tx_logic_delays.spice` |
 | wake | deck, every corner | output stage with predrivers, channel and far end: enable step, toggling data, loop gain of the CMFB |
 | comparator | deck, every corner and 16 mismatch samples | offset untrimmed, trim search, shorted offsets at codes 0, 16 and 31, both swap states' trip points at the four taps by bisection over the whole range, the averaged and single-state offsets, decisions 2 mV either side of each tap, common-mode gain, the settling of each input path |
 | serializer | deck, every corner | walking one through all 16 latch-mux inputs, loaded by predrivers and output stage |
@@ -202,13 +230,15 @@ Four planted faults are run by signoff, each a patch in tests/faults applied to 
 | channel/ | RLGC model of the flex channel and its check decks (a bench model, not IP) |
 | benches/ | signoff decks, the lane program's decks and the data-path co-simulation fixture |
 | rtl/ | tx_logic and its modules, tx_datapath and its co-simulation wrapper |
+| flow/ | the flow script, its configuration, SDC, post-tree step and timing report, and the delays it writes for the lane |
+| compare/ | the variants and fixtures of the comparisons with the SiGe original |
 | model/ | the bit-by-bit model around the Verilated tx_logic, and the logic bench |
 | layout/ | the Magic scripts of the output stage, one a sub-block, and the extraction script |
-| src/ | the lane program (src/lane), the measurement library (src/measure) and the finger merge of extractions (src/extract) |
+| src/ | the lane program (src/lane), the measurement library (src/measure), the finger merge of extractions (src/extract) and the comparisons' eye program (src/compare) |
 | tests/ | C++ tests, the logic's Icarus tests, planted faults, and inputs the project writes in tests/cases |
 | corners/ | the crossed-corner configuration for `make crossed-corners` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, crossed corners, plots and the layout picture |
+| doc/ | datasheet, design review, design failures, crossed corners, plots and the layout picture |
 | scripts/ | the `make lane` runner and the layout picture |
 
 What is not built yet, and every row that is not met, is listed in `signoff/pending`.
