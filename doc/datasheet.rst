@@ -150,9 +150,9 @@ change and Wc = 2 after a comparator control change before each decision.
 trained rises in TRAINED, and the data (or PRBS7) flows from the next word.
 
 A calibration whose offset lies beyond the trim range ends in cal_timeout, a
-search whose trip lies outside codes 0 to 31 in range_error, and a trim that
-takes more than 88 (W + 3) word clocks a trial in trim_timeout. Each flag
-holds the sequencer in FAULT until reset.
+search whose trip lies outside codes 0 to 31 in range_error, and a level trim
+longer than 88 (W + 3) word clocks (1,672 at W = 16) in trim_timeout. Each
+flag holds the sequencer in FAULT until reset.
 
 Idle and wake
 ~~~~~~~~~~~~~
