@@ -198,8 +198,9 @@ Every row holds at every crossing. The least margins are these:
   within the logic's wait of 16 ns.
 
 The serializer bench cannot see the corner's name, so it picks the logic's
-output delay from the supply: 0.45 ns at 1.89 V (x1, x4) and 1.4 ns at 1.71 V
-(x2, x3, x5, x6). At x1 the slow latch muxes therefore take the earliest data,
+output delay from the supply. In these runs, made before the logic went
+through the flow, the delays were estimates: 0.45 ns at 1.89 V (x1, x4) and
+1.4 ns at 1.71 V (x2, x3, x5, x6). The bench now reads the flow's delays. At x1 the slow latch muxes therefore take the earliest data,
 which tests their hold against a slow clock path. The logic's own delay at a
 crossing was not simulated, because the standard cells have no Liberty at
 these corners.

@@ -226,6 +226,190 @@ outputs changed outside their windows, because latch A's falling edge then
 takes the next bit, and the bench gave no figure. The window keeps 100 ps
 inside the runs that passed.
 
+Performance
+-----------
+
+The figures below come from one whole run of ``.ci/run`` (``signoff run`` on
+``signoff/ribtx4.toml`` and ``signoff/tx_driver.toml``) at the four corners:
+tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and
+ff_cold (1.89 V, -50 °C). The source column tells where each figure comes
+from: the lane and level benches simulate every block as transistors with the
+output stage from its extracted layout (extracted), the comparator and
+serializer benches their schematics (schematic), the training runs the
+Verilated logic on the model (model), and the logic's timing the routed block
+(flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 10 10 10 10
+
+   * - Figure
+     - Source
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - PRBS7 bit errors (bits compared)
+     - extracted
+     - 0
+     - 0 (290)
+     - 0 (288)
+     - 0 (288)
+     - 0 (290)
+   * - Far-end eye height, smallest of three (mV)
+     - extracted
+     - 45
+     - 92.9
+     - 86.5
+     - 93.5
+     - 91.2
+   * - Far-end eye width (UI)
+     - extracted
+     - 0.35
+     - 0.779
+     - 0.738
+     - 0.818
+     - 0.806
+   * - Far-end outer swing after trim (mVppd)
+     - extracted
+     - 450
+     - 479
+     - 477
+     - 481
+     - 470
+   * - Level-mismatch ratio after trim (at code 16)
+     - extracted
+     - 0.95
+     - 0.993 (0.993)
+     - 0.985 (0.988)
+     - 0.999 (0.999)
+     - 0.979 (1.000)
+   * - Common mode while toggling (V)
+     - extracted
+     - 0.84 to 0.96
+     - 0.888 to 0.909
+     - 0.886 to 0.910
+     - 0.894 to 0.899
+     - 0.890 to 0.909
+   * - Enable to common mode within 20 mV (ns)
+     - extracted
+     - 200
+     - 27.9
+     - 32.4
+     - 55.8
+     - 41.0
+   * - CMFB phase margin with the channel (deg)
+     - extracted
+     - 45
+     - 61.0
+     - 67.9
+     - 62.3
+     - 56.5
+   * - Energy per bit (pJ/bit)
+     - extracted
+     - 22 at tt
+     - 4.93
+     - 4.41
+     - 4.37
+     - 5.48
+   * - Reset to trained (word clocks)
+     - model
+     - 2,000
+     - 1,139
+     - 1,158
+     - 1,196
+     - 1,158
+   * - Idle to trained with held codes (word clocks)
+     - model
+     - 64
+     - 28
+     - 28
+     - 28
+     - 28
+   * - Trained codes, MSB, LSB, comparator
+     - model
+     -
+     - 11, 11, 15
+     - 5, 4, 15
+     - 9, 9, 15
+     - 17, 16, 15
+   * - Model's eye height against the lane's (error)
+     - model
+     - 20 %
+     - 4.2 %
+     - 7.6 %
+     - 6.5 %
+     - 0.9 %
+   * - Comparator offset after trim, mean of the swap states (mV)
+     - schematic
+     - 2
+     - 0.16
+     - 0
+     - 0.16
+     - 0.16
+   * - Comparator decision from 1 mV (ns)
+     - schematic
+     - 2
+     - 1.43
+     - 1.89
+     - 1.88
+     - 1.09
+   * - Serializer window margin (ps)
+     - extracted
+     - 100
+     - 395
+     - 361
+     - 360
+     - 421
+   * - Logic's clock-to-output to the latch muxes (ns)
+     - flow
+     -
+     - 0.59
+     - 1.31
+     - 1.36
+     - 0.34
+
+The routed tx_logic has a worst setup slack of 0.166 ns at ss_100C_1v60 and a
+worst hold slack of 0.136 ns at ff_n40C_1v95 with the derates, and no routing
+or antenna violation. On eight mismatch samples at tt the trimmed ratio is
+0.981 to 0.998 and the far-end swing 467 to 484 mVppd, and on sixteen
+comparator samples the trimmed offset is 0 to 0.31 mV from 1.75 to 17.75 mV
+untrimmed. The output stage passes DRC and LVS and covers 40,446 µm².
+
+The lane compares 288 to 290 bits at each corner, which shows no low error
+rate: ngspice's devices are silent in a transient. The model's error rate is
+an estimate, with 1 mV rms noise at the slicer and 2 ps rms random jitter
+assumed. Its bathtub at tt, with the three slicers at their levels of the best
+phase, opens 0.58 UI at 1e-12, where the eye width, which lets each eye keep
+its own mid-point, is 0.78 UI.
+
+Plots
+~~~~~
+
+.. image:: eye_tt.png
+
+.. image:: eye_ss_hot.png
+
+The far-end eyes of bench lane at tt and ss_hot, the corner with the smallest
+eye (extracted output stage).
+
+.. image:: bathtub_tt.png
+
+The model's bathtub at tt on the same run's block figures (``make bathtub``).
+
+.. image:: training_tt.png
+
+Training at tt, the Verilated logic on the model (bench train).
+
+.. image:: channel_loss.png
+
+The channel model's loss from its .ac run (``make channel-plot``).
+
+.. image:: tx_driver_layout.png
+
+The output stage's layout, 195.4 x 207.0 µm (``make layout-plot``).
+
 Comparison with the SiGe original
 ---------------------------------
 
@@ -749,3 +933,20 @@ comparison is static, and its training code is the lowest code that reaches
 500 mVppd with both bridges at one code, not a run of the logic on the model.
 None of the variants was run in the lane, with training or through the
 model.
+
+Known limits
+------------
+
+- The lane's error count comes from 288 to 290 simulated bits a corner; any
+  lower rate is the model's estimate with the noise and jitter it assumes.
+- When the comparator's two swap states differ by more than the chopped
+  search absorbs near a rail (5.9 mV a state at ss_hot, 11.8 at ss_cold, 14.3
+  at tt and 17.6 at ff_cold in the logic bench), training ends in
+  range_error. A comparator-trim pull for that case and a flag of its own
+  were built on an earlier form of the logic and are not in this one.
+- The logic is judged at ss_100C_1v60. At ss_n40C_1v60, which lies below the
+  lane's supply range, its worst setup slack is -1.324 ns.
+- The streams' window (0.2 to 1.7 ns) needs the latch muxes to take CK250
+  from the logic's balanced clock tree.
+- The logic bench's case slow_steps_half_wait_tt is a listed miss: the plan
+  expected half of the wait W to mis-trim, and it does not.

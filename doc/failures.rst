@@ -442,8 +442,13 @@ Swap-state flag and trim pull not merged
   swap raised state_error in place of range_error, and a training at the new
   limits took 2,002 to 2,068 word clocks from reset, above the 2,000 of row
   reset_to_trained. It was written on the level trim and the sequencer as
-  they stood before their restructuring for the flow (Logic flow), and its
-  port onto the restructured blocks is not done, so it is not in the logic.
+  they stood before their restructuring for the flow (Logic flow). A port
+  onto an intermediate form of that restructuring kept all 71 cases, with
+  the pull worked out for both decisions in the candidates, but on its
+  routed block the time-out compare against a limit that grows with the
+  pulls missed ss_n40C_1v60 by 0.47 ns and the decision's fan-out grew by
+  21 candidate bits. The logic was restructured further before sign-off,
+  and the port was not carried onto it, so neither repair is in the logic.
 
 Wait parameters hidden by Verilator
   Public parameters kept tx_logic from being inlined, so the model could not

@@ -135,6 +135,9 @@ int measure(const std::string& raw_name, const std::vector<std::string>& stages)
         }
         if (best_lag < 0)
             throw std::runtime_error("no latency gave an eye for " + stage);
+        if (best_lag == largest_lag_symbols)
+            throw std::runtime_error("the best latency of " + stage + " is at the search's edge, " +
+                                     std::to_string(largest_lag_symbols) + " symbols, so it gives no eye");
         std::cout << stage << "_eye_height_mv = " << 1e3 * best.height_v_min << "\n"
                   << stage << "_eye_width_ui = " << best.width_ui_min << "\n"
                   << stage << "_eye_latency_ui = " << best_lag + best.best_phase_ui << "\n";

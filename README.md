@@ -18,68 +18,56 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run` on `signoff/ribtx4.toml` and `signoff/tx_driver.toml` side by side, 1,723 s on 8 cores in all), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). In every bench that holds the output stage (wake, serializer, train, lane and driver) it is simulated from its extracted layout, with the other blocks as schematics; signoff's own tables call such a run "schematic" because not every block is drawn. Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated, and the comparator's from its schematic. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. The verdict of `signoff/ribtx4.toml` is SIGNOFF OPEN: the flow's rows, not built, and the model's eye height at ff_cold stand in `signoff/pending`. `signoff/tx_driver.toml` ends SIGNOFF PASS.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run` on `signoff/ribtx4.toml` and `signoff/tx_driver.toml` side by side), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). In every bench that holds the output stage (wake, serializer, train and lane, and driver) it is simulated from its extracted layout, with the other blocks as schematics; signoff's own tables call such a run "schematic" because not every block is drawn. Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated, the comparator's from its schematic, and the logic's slacks from the routed block of the flow. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. Both configurations end SIGNOFF PASS; `signoff/pending` holds only the logic bench's listed miss.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (288) | 0 (288) | 0 (288) | 0 (290) |
-| Far-end eye height, smallest of three (mV) | at least 45 at ss | 89.3 | 85.7 | 93.2 | 94.0 |
-| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.777 | 0.738 | 0.818 | 0.809 |
-| Model's eye height and its error (model) | within 20 % | 79.4, 11.1 % | 83.5, 2.5 % | 93.8, 0.6 % | 73.8, 21.5 % (pending) |
-| Model's eye width and its error (model) | within 20 % | 0.777, 0.01 % | 0.727, 1.5 % | 0.814, 0.4 % | 0.788, 2.6 % |
+| PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (290) | 0 (288) | 0 (288) | 0 (290) |
+| Far-end eye height, smallest of three (mV) | at least 45 at ss | 92.9 | 86.5 | 93.5 | 91.2 |
+| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.779 | 0.738 | 0.818 | 0.806 |
+| Model's eye height and its error (model) | within 20 % | 96.7, 4.2 % | 93.1, 7.6 % | 99.6, 6.5 % | 90.4, 0.9 % |
+| Model's eye width and its error (model) | within 20 % | 0.797, 2.3 % | 0.753, 2.1 % | 0.825, 0.8 % | 0.818, 1.4 % |
 | Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.888 | 0.886 | 0.894 | 0.890 |
-| Common mode while toggling, highest symbol (V) | at most 0.96 | 0.909 | 0.909 | 0.899 | 0.909 |
-| Energy per bit (pJ/bit) | at most 22 at tt | 4.89 | 4.40 | 4.36 | 5.52 |
-| Trained codes, MSB, LSB and comparator (model) | | 9, 8, 15 | 4, 3, 15 | 8, 8, 15 | 16, 16, 15 |
-| Reset to trained (word clocks, model) | at most 2,000 | 1,156 | 1,137 | 1,137 | 1,137 |
-| Idle to trained with held codes (word clocks, model) | at most 64 (stretch 32) | 27 | 27 | 27 | 27 |
+| Common mode while toggling, highest symbol (V) | at most 0.96 | 0.909 | 0.910 | 0.899 | 0.909 |
+| Energy per bit (pJ/bit) | at most 22 at tt | 4.93 | 4.41 | 4.37 | 5.48 |
+| Trained codes, MSB, LSB and comparator (model) | | 11, 11, 15 | 5, 4, 15 | 9, 9, 15 | 17, 16, 15 |
+| Reset to trained (word clocks, model) | at most 2,000 | 1,139 | 1,158 | 1,196 | 1,158 |
+| Idle to trained with held codes (word clocks, model) | at most 64 (stretch 32) | 28 | 28 | 28 | 28 |
 | Training flags left (model) | 0 | 0 | 0 | 0 | 0 |
-| Far-end outer swing after trim (mVppd) | at least 450 | 469 | 473 | 479 | 477 |
-| Level-mismatch ratio after trim | at least 0.95 (stretch 0.98) | 0.983 | 0.984 | 0.999 | 1.000 |
+| Far-end outer swing after trim (mVppd) | at least 450 | 479 | 477 | 481 | 470 |
+| Level-mismatch ratio after trim | at least 0.95 (stretch 0.98) | 0.993 | 0.985 | 0.999 | 0.979 |
 | Level-mismatch ratio at code 16 | printed | 0.993 | 0.988 | 0.999 | 1.000 |
-| Code-step settling, Vpad (1 + g dVcm) to 0.2 mV (ns) | within W, 128 ns | 20.0 | 35.0 | 21.1 | 22.1 |
-| Enable settling, train bench (ns) | within the wake wait, 200 ns | 32.2 | 32.0 | 61.1 | 44.9 |
-| Enable to common mode within 20 mV, wake bench (ns) | at most 200 | 27.6 | 32.3 | 55.4 | 40.6 |
-| Enable to common mode within 20 mV, output stage alone, driver bench (ns) | at most 200 | 27.6 | 32.2 | 55.4 | 40.6 |
-| CMFB phase margin with the channel (deg) | at least 45 | 61.3 | 69.7 | 62.6 | 56.6 |
-| Tail and top-source excursion (mV) | at most 150 (stretch) | 64 | 58 | 120 | 99 |
+| Code-step settling, Vpad (1 + g dVcm) to 0.2 mV (ns) | within W, 128 ns | 19.5 | 33.7 | 22.8 | 22.4 |
+| Enable settling, train bench (ns) | within the wake wait, 200 ns | 32.6 | 33.3 | 61.4 | 45.9 |
+| Enable to common mode within 20 mV, wake bench (ns) | at most 200 | 27.9 | 32.4 | 55.8 | 41.0 |
+| Enable to common mode within 20 mV, output stage alone, driver bench (ns) | at most 200 | 27.8 | 32.3 | 55.8 | 41.0 |
+| CMFB phase margin with the channel (deg) | at least 45 | 61.0 | 67.9 | 62.3 | 56.5 |
+| Tail and top-source excursion (mV) | at most 150 (stretch) | 65 | 57 | 119 | 99 |
 | Serializer bits out of place | 0 | 0 | 0 | 0 | 0 |
 | Serializer window margin (ps) | at least 100 (stretch) | 395 | 361 | 360 | 421 |
+| Logic's clock-to-output to the latch muxes (ns, flow) | | 0.59 | 1.31 | 1.36 | 0.34 |
 | Comparator wrong averaged decisions | 0 | 0 | 0 | 0 | 0 |
 | Comparator offset after trim, mean of the swap states (mV) | at most 2 on 16 samples | 0.16 | 0 | 0.16 | 0.16 |
 | Comparator largest single-state offset (mV) | printed | 1.72 | 1.72 | 1.41 | 1.72 |
 | Comparator slowest input path to 0.1 mV (ns) | within Wc, 16 ns | 4.7 | 6.6 | 7.5 | 3.6 |
 | Comparator decision from 1 mV (ns) | 2 | 1.43 | 1.89 | 1.88 | 1.09 |
-| Lane CPU seconds per simulated bit | | 1.88 | 1.61 | 1.57 | 2.26 |
+| Lane CPU seconds per simulated bit | | 1.71 | 1.46 | 1.43 | 1.97 |
 
-The output stage's own configuration passed DRC (the kit's KLayout deck and Magic's full rules, antennas not run), LVS (Magic and Netgen, 159 merged devices and 25 ports), the extraction check (5.1 pF of wiring) and its driver bench at the four corners; its area is 40,446 µm².
+The bench flow routed tx_logic with no violation left by the router and no net in antenna violation, with a worst setup slack of 0.166 ns (ss_100C_1v60) and a worst hold slack of 0.136 ns (ff_n40C_1v95), 5 % derates included; ss_n40C_1v60, printed only, shows -1.324 ns of setup slack (see Logic flow). The output stage's own configuration passed DRC (the kit's KLayout deck and Magic's full rules, antennas not run), LVS (Magic and Netgen), the extraction check and its driver bench at the four corners; its area is 40,446 µm².
 
-On the eight mismatch samples at tt the logic's codes give a trimmed level-mismatch ratio of 0.974 to 0.998 (0.984 to 1.000 at code 16) and a far-end swing of 469 to 481 mVppd, with no flag and 1,137 to 1,232 word clocks from reset to trained. On the sixteen comparator samples the averaged offset after trim is 0 to 0.31 mV, with the untrimmed offset at 1.75 to 17.75 mV and trim codes 3 to 23. The bisections resolve 0.16 mV. The logic bench ran 63 cases with no failure and one listed miss (the half-wait case, in `signoff/pending`), and the Icarus reset test found no unknown output. All four planted faults were caught: the Gray map written as binary failed logic_failures, the open trim segment left training flags, the swapped CMFB inputs left the common mode at a rail and gave no settling time, and the missing centre-tap contact failed LVS.
+On the eight mismatch samples at tt the logic's codes give a trimmed level-mismatch ratio of 0.981 to 0.998 (0.988 to 0.999 at code 16) and a far-end swing of 467 to 484 mVppd, with no flag and 1,120 to 1,215 word clocks from reset to trained. On the sixteen comparator samples the averaged offset after trim is 0 to 0.31 mV, with the untrimmed offset at 1.75 to 17.75 mV and trim codes 3 to 23. The bisections resolve 0.16 mV. The logic bench ran 63 cases with no failure and one listed miss (the half-wait case, in `signoff/pending`), and the Icarus reset test found no unknown output. All four planted faults were caught: the Gray map written as binary failed logic_failures, the open trim segment left training flags, the swapped CMFB inputs left the common mode at a rail and gave no settling time, and the missing centre-tap contact failed LVS.
 
-At tt the trained codes give a lower level-mismatch ratio (0.983) than code 16 (0.993) on the extracted stage, though both meet the row. The model's eye at ff_cold sits about 25 mV above the transistor lane's waveform and misses its 20 % row (see the design failures, Lane program).
+At ff_cold, and on sample 8 at tt, the trained codes give a lower level-mismatch ratio (0.979 and 0.981) than code 16 (1.000 and 0.992); each meets the row, and ff_cold misses the stretch row of 0.98.
 
-The lane compares 288 to 290 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. The model's bit-error rate is an estimate, printed as 0 at every corner with 1 mV rms noise and 2 ps rms random jitter assumed at the far end.
-
-| Bench | Runs | Wall time of one run (s) |
-|---|---|---|
-| lane | 4 corners | 787 to 1,062, of which the 86 ns transient takes 541 to 777 CPU s |
-| train | 4 corners, 8 samples | 205 to 581 |
-| comparator | 4 corners, 16 samples | 91 to 129 |
-| serializer | 4 corners | 120 to 142 |
-| wake | 4 corners | 54 to 63 |
-| driver | 4 corners | 37 to 50 |
-| logic | once | 2 |
-| faults | 3 in `signoff/ribtx4.toml`, 1 in `signoff/tx_driver.toml` | 278 for the three, 30 for the one |
-
-The times are those of the run folders' files in the same CI run. The train bench's decks run at a lower scheduling priority, so that the lane's get the cores first. The whole run took 1,723 s, of which the sign-off of `signoff/ribtx4.toml` took about 1,660 s (the spec group 1,381 s, then the faults).
+The lane compares 288 to 290 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. The model's bit-error rate is an estimate, printed as 0 at every corner with 1 mV rms noise and 2 ps rms random jitter assumed at the far end; its bathtub at tt (`make bathtub`, 0.58 UI open at 1e-12) is in the datasheet.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-![Far-end eye at ss_cold](doc/eye_ss_cold.png)
+![Far-end eye at ss_hot](doc/eye_ss_hot.png)
 
 ![Training at tt](doc/training_tt.png)
 
-The plots come from the same CI run (`make plots`): the far-end eyes of bench lane at tt and ss_cold (extracted output stage), and the training trace of bench train at tt (model). The layout picture further down is drawn from the GDS that the same run built. The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
+The plots come from the same CI run (`make plots`): the far-end eyes of bench lane at tt and at ss_hot, the corner with the smallest eye (extracted output stage), and the training trace of bench train at tt (model). The model's bathtub at tt (`doc/bathtub_tt.png`) is drawn from the same run's lane at tt. The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
 
 ## Using it
 
