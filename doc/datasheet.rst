@@ -230,7 +230,8 @@ Performance
 -----------
 
 The figures below come from one whole run of ``.ci/run`` (``signoff run`` on
-``signoff/ribtx4.toml`` and ``signoff/tx_driver.toml``) at the four corners:
+``signoff/ribtx4.toml`` and ``signoff/tx_driver.toml``, the run of the README's
+Results) at the four corners:
 tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and
 ff_cold (1.89 V, -50 °C). The source column tells where each figure comes
 from: the lane and level benches simulate every block as transistors with the
@@ -392,7 +393,7 @@ Plots
 .. image:: eye_ss_hot.png
 
 The far-end eyes of bench lane at tt and ss_hot, the corner with the smallest
-eye (extracted output stage).
+eye (extracted output stage), from an earlier CI run with the same figures.
 
 .. image:: bathtub_tt.png
 

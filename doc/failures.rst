@@ -296,6 +296,12 @@ Whole CI run over its aim
   level sweep converges with rshunt, and the train bench's decks run at a lower
   priority. The CI run on the extracted output stage took 1,723 s.
 
+  With the logic's flow as a bench the CI run took 2,148 s. signoff started
+  the flow only after the comparator's samples, though it is listed first in
+  the configuration, so it began 1,155 s into the sign-off and ran its last
+  313 s alone on four threads, and the planted faults took 285 s after it. The flow itself was cut from 1,027 s to 522 s (Logic flow). No further
+  cut was made.
+
 Decks on the Sparse solver
   The run logs show that ngspice solved every deck with Sparse 1.3 unless the
   deck sets .option klu. On a 20 ns run of the lane deck at tt, KLU took 36 %

@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run` on `signoff/ribtx4.toml` and `signoff/tx_driver.toml` side by side), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). In every bench that holds the output stage (wake, serializer, train and lane, and driver) it is simulated from its extracted layout, with the other blocks as schematics; signoff's own tables call such a run "schematic" because not every block is drawn. Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated, the comparator's from its schematic, and the logic's slacks from the routed block of the flow. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. Both configurations end SIGNOFF PASS; `signoff/pending` holds only the logic bench's listed miss.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run` on `signoff/ribtx4.toml` and `signoff/tx_driver.toml` side by side, 2,148 s on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). In every bench that holds the output stage (wake, serializer, train and lane, and driver) it is simulated from its extracted layout, with the other blocks as schematics; signoff's own tables call such a run "schematic" because not every block is drawn. Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated, the comparator's from its schematic, and the logic's slacks from the routed block of the flow. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. Both configurations end SIGNOFF PASS; `signoff/pending` holds only the logic bench's listed miss.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -61,13 +61,27 @@ At ff_cold, and on sample 8 at tt, the trained codes give a lower level-mismatch
 
 The lane compares 288 to 290 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. The model's bit-error rate is an estimate, printed as 0 at every corner with 1 mV rms noise and 2 ps rms random jitter assumed at the far end; its bathtub at tt (`make bathtub`, 0.58 UI open at 1e-12) is in the datasheet.
 
+| Bench | Runs | Wall time of one run (s) |
+|---|---|---|
+| lane | 4 corners | 827 to 1,057 |
+| train | 4 corners, 8 samples | 173 to 624 |
+| comparator | 4 corners, 16 samples | 97 to 166 |
+| serializer | 4 corners | 157 to 182 |
+| wake | 4 corners | 46 to 61 |
+| driver | 4 corners | in `signoff/tx_driver.toml` |
+| flow | once | 620 |
+| logic | once | 2 |
+| faults | 3 in `signoff/ribtx4.toml`, 1 in `signoff/tx_driver.toml` | 285 for the three, 31 for the one |
+
+The whole run took 2,148 s (35.8 minutes) on 8 cores, over the 30-minute aim. signoff started the flow after the comparator's samples, 1,155 s into the sign-off, and it ran alone for its last 313 s; the faults took 285 s after it. The times are those of the run folders' files in that CI run. Two earlier CI runs of the same design, with other flow runs sharing the machine, took 38 and 53 minutes and gave the same figures.
+
 ![Far-end eye at tt](doc/eye_tt.png)
 
 ![Far-end eye at ss_hot](doc/eye_ss_hot.png)
 
 ![Training at tt](doc/training_tt.png)
 
-The plots come from the same CI run (`make plots`): the far-end eyes of bench lane at tt and at ss_hot, the corner with the smallest eye (extracted output stage), and the training trace of bench train at tt (model). The model's bathtub at tt (`doc/bathtub_tt.png`) is drawn from the same run's lane at tt. The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
+The plots come from the second of those earlier CI runs, whose figures are the same (`make plots`): the far-end eyes of bench lane at tt and at ss_hot, the corner with the smallest eye (extracted output stage), and the training trace of bench train at tt (model). The model's bathtub at tt (`doc/bathtub_tt.png`, `make bathtub`) is drawn from that run's lane at tt. The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
 
 ## Using it
 
