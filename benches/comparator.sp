@@ -70,6 +70,12 @@ xcmfb_gate 0 tc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 .param model_only = 0
 .csparam model_only = {model_only}
 
+* Mismatch sample
+* On a mismatch sample the bench leaves out what no sampled row judges: the shorted-input
+* offsets at codes 0 and 31, the common-mode gain, the decision time and the settling. The
+* lane program's runs keep all that the model reads, on samples too.
+.csparam mismatch_sample = {MC_MM_SWITCH}
+
 .control
 save v(vdd) v(t1p) v(t1n) v(t3p) v(t3n) v(tc) v(top_source) v(bot_source) v(padp) v(padn) v(out) v(clock) v(xcomparator.latch_p) v(xcomparator.latch_n) v(xcomparator.plate_p) v(xcomparator.plate_n) v(xcomparator.gate_p) v(xcomparator.gate_n)
 
@@ -90,12 +96,13 @@ let half = supply/2
 
 * Timing
 * A search of the logic's kind starts with a change of swap (or of short and the trim code in
-* the trim search), waits 8 ns, the settling this comparator is designed for and half of the
-* logic's wait, and then clocks. Later steps change only the pads, which the logic does with a
-* driver code and a wait of several word clocks, so they start from the operating point and
-* clock at once, as do the searches for the trim table and the common-mode gain.
+* the trim search), waits 10 ns, the slowest corner's settling with margin and under the
+* logic's 16 ns, and then clocks. Later steps change only the pads, which the logic does with
+* a driver code and a wait of several word clocks, or only the trim code, which moves currents
+* at the cascodes' sources alone, so they start from the operating point and clock at once, as
+* do the searches for the trim table and the common-mode gain.
 let step = 10p
-let wait = 8n
+let wait = 10n
 let read = 2.4n
 let slowest = 0
 let change_time = 0.1n
@@ -182,6 +189,17 @@ while index lt 5
   let index = index + 1
 end
 
+* Searches a sample leaves out
+let sample_only = (mismatch_sample ne 0) and (model_only eq 0)
+let job_run = vector(job_count)*0 + 1
+if sample_only
+  echo "comparator: mismatch sample, trim table ends, common-mode gain, decision time and settling left out"
+  let job_run[2] = 0
+  let job_run[4] = 0
+  let job_run[13] = 0
+  let job_run[14] = 0
+end
+
 let trim_code = 16
 let failures = 0
 let previous_code = 0
@@ -190,6 +208,10 @@ if model_only
   let job = 1
 end
 while job lt job_count
+  if job_run[job] eq 0
+    let job = job + 1
+    continue
+  end
   let kind = job_kind[job]
   let tap_index = job_tap[job]
   let swapped = job_swap[job]
@@ -204,7 +226,7 @@ while job lt job_count
   if job eq 1
     echo "comparator: trim search with the inputs shorted"
   end
-  if job eq 2
+  if (job eq 2) or ((job eq 3) and (job_run[2] eq 0))
     echo "comparator: shorted-input offset at codes 0, 16 and 31"
   end
   if job eq 5
@@ -257,6 +279,19 @@ while job lt job_count
     let job_steps[job] = 6
   end
 
+  * Swap-high trip near the mirror of the swap-low one
+  * The two states' trip points lie either side of their mean, which trim puts within a
+  * millivolt or so of the tap, so the swap-high search spans +-2.5 mV about minus the swap-low
+  * result, on the grid of the +-5 mV search, and goes to +-40 mV at an edge as that one does.
+  if (job ge 6) and (job le 12) and (swapped eq 1) and (job_steps[job] eq 5)
+    if job_valid[job - 1]
+      let centre = -job_result[job - 1] - 0.15625m
+      let job_low[job] = centre - 2.5m
+      let job_high[job] = centre + 2.5m
+      let job_steps[job] = 4
+    end
+  end
+
   let low = job_low[job]
   let high = job_high[job]
   let search_code = 0
@@ -275,18 +310,16 @@ while job lt job_count
     let plus = common + cm + difference/2
     let minus = common + cm - difference/2
     let first = (count eq 0) and (cm eq 0) and (tap_index ne 4)
-    let changed = first or (kind eq 1)
+    let changed = first
     let swap_before = swapped
     let short_before = shorted
     let code_before = code
     if first and (kind eq 0)
       let swap_before = 1 - swapped
     end
-    if kind eq 1
+    if first and (kind eq 1)
       let code_before = previous_code
-      if first
-        let short_before = 0
-      end
+      let short_before = 0
     end
     let clock_time = 0.05n
     if changed
@@ -397,8 +430,8 @@ while job lt job_count
   else
     let job_result[job] = (low + high)/2
     if (low eq job_low[job]) or (high eq job_high[job])
-      if (job ge 5) and (job le 12) and (job_steps[job] eq 5)
-        echo "comparator: search $&job reached the edge of +-5 mV, again over +-40 mV"
+      if (job ge 5) and (job le 12) and (job_steps[job] le 5)
+        echo "comparator: search $&job reached the edge of its range, again over +-40 mV"
         let job_low[job] = -40m
         let job_high[job] = 40m
         let job_steps[job] = 8
@@ -423,6 +456,8 @@ let offset_untrimmed_mv = 1000*abs(job_result[0])
 let offset_code0_mv = 1000*job_result[2]
 let offset_code16_mv = 1000*job_result[3]
 let offset_code31_mv = 1000*job_result[4]
+let offset_signed_mv = offset_code16_mv
+let trim_reach_mv = min(abs(offset_code0_mv), abs(offset_code31_mv))
 let trip_outer_low_mv = 1000*job_result[5]
 let trip_outer_high_mv = 1000*job_result[6]
 let trip_inner_low_mv = 1000*job_result[7]
@@ -469,7 +504,7 @@ let gain_valid = job_valid[13] and job_valid[14] and job_valid[5]
 * The first clock leaves the output low 10 mV under the outer trip point, and the second
 * clock decides 1 mV over it.
 let time_valid = 0
-if model_only eq 0
+if (model_only eq 0) and (sample_only eq 0)
   echo "comparator: decision time from 1 mV"
   let before = outer + job_result[5] - 10m
   let after = outer + job_result[5] + 1m
@@ -518,9 +553,12 @@ end
 * phase. Its settling time is the last time the sampled difference (plate minus gate on the p
 * side, less the same on the n side) lies over 0.1 mV from its value at the operating point of
 * that setting. The pad path closes when the clock rises, on plates held at the farthest taps,
-* and settles when the plate difference is within 0.1 mV of the pad difference.
-echo "comparator: settling of each input path"
-let window = 9n
+* and settles when the plate difference is within 0.1 mV of the pad difference. The window
+* of 12 ns lies inside the logic's wait of 16 ns.
+if sample_only eq 0
+  echo "comparator: settling of each input path"
+end
+let window = 12n
 let high_time = 1.5n
 let path_settle = vector(6)*0
 let path_valid = vector(6)*0
@@ -531,6 +569,9 @@ alter @vtrim1[pwl] = [ 0 0 1 0 ]
 alter @vtrim0[pwl] = [ 0 0 1 0 ]
 alter @vswap[pwl] = [ 0 0 1 0 ]
 let path = 0
+if sample_only
+  let path = 6
+end
 while path lt 6
 
   * Path 0 the pads, 1 outer, 2 outer_neg, 3 inner, 4 inner_neg, 5 centre
@@ -639,9 +680,13 @@ if job_valid[2]
 end
 if job_valid[3]
   print offset_code16_mv
+  print offset_signed_mv
 end
 if job_valid[4]
   print offset_code31_mv
+end
+if job_valid[2] and job_valid[4]
+  print trim_reach_mv
 end
 if job_valid[5]
   print trip_outer_low_mv

@@ -39,5 +39,7 @@ if [ ! -s "$eye" ]; then
 fi
 echo "lane: figures of this run (rows are judged by make check)"
 cat "$out/spec/table.md" 2>/dev/null || cat "$out.log"
-gnuplot -e "data='$eye'; out='doc/eye_tt.png'; label='Far-end eye at tt, extracted output stage, bench lane (make lane)'" doc/plots/eye.gp
-echo "lane: eye plot written to doc/eye_tt.png"
+# Write the plot beside the run, so that the committed plots stay those of the CI run
+plot="$out/eye_tt.png"
+gnuplot -e "data='$eye'; out='$plot'; label='Far-end eye at tt, extracted output stage, bench lane (make lane)'" doc/plots/eye.gp
+echo "lane: eye plot written to $plot"

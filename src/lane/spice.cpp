@@ -75,6 +75,13 @@ Corner corner_from_environment()
     corner.vdd = std::stod(environment("SIGNOFF_VDD"));
     corner.temp = std::stod(environment("SIGNOFF_TEMP"));
     corner.seed = environment("SIGNOFF_SEED", false);
+    const std::string iref_scale = environment("SIGNOFF_IREF_SCALE", false);
+    if (!iref_scale.empty()) {
+        std::size_t used = 0;
+        corner.iref_scale = std::stod(iref_scale, &used);
+        if (used != iref_scale.size() || !(corner.iref_scale > 0))
+            throw std::runtime_error("SIGNOFF_IREF_SCALE is not a positive number: " + iref_scale);
+    }
     corner.header = environment("SIGNOFF_HEADER");
     corner.netlist = environment("SIGNOFF_NETLIST");
     corner.folder = environment("SIGNOFF_DIR");
@@ -147,7 +154,8 @@ std::string Simulator::run_deck(const std::string& name, const std::string& deck
                << ".include \"" << corner_.header << "\"\n"
                << ".include \"" << corner_.netlist << "\"\n\n"
                << body.str() << "\n* Parameters of this run\n"
-               << ".param vdd=" << corner_.vdd << "\n";
+               << ".param vdd=" << corner_.vdd << "\n"
+               << ".param iref_scale=" << spice_number(corner_.iref_scale) << "\n";
         for (const auto& [key, value] : parameters)
             stream << ".param " << key << "=" << value << "\n";
         // ngspice loses the last of a twice-defined parameter where it stands without braces, unless more follow

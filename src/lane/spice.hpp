@@ -16,6 +16,7 @@ struct Corner {
     double vdd = 1.8;
     double temp = 27;
     std::string seed;
+    double iref_scale = 1;  // the bench reference current against its stated value
     std::string header;   // models, temperature and vdd for this corner and sample
     std::string netlist;  // the cells' subcircuits
     std::string folder;   // where decks, logs and raw files go
