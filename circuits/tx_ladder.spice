@@ -9,18 +9,19 @@ rtie_top top t1p sky130_fd_pr__res_generic_m1 w=1 l=1 $ net tie, 0.12 ohm
 rtie_bot bot t1n sky130_fd_pr__res_generic_m1 w=1 l=1 $ net tie, 0.12 ohm
 
 * Units 2:1:1:2 from top to bottom
-xunit1 t1p mid_top vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 kohm a unit, 42 uA in the ladder, inner taps at 1.33 kohm
-xunit2 mid_top t3p vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit, so only the ratio matters
-xunit3 t3p tc vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-xunit4 tc t3n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
-xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ same unit
+xunit1 t1p mid_top vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ 0.5 kohm a unit, 83 uA in the ladder, inner taps at 0.67 kohm
+xunit2 mid_top t3p vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit, so only the ratio matters
+xunit3 t3p tc vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
+xunit4 tc t3n vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
+xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
+xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
 
 * Tap decoupling
 * The inner taps are kept small on purpose, because a tap recovers from the comparator's
 * sampling charge with the ladder's resistance times its capacitance. In the comparator bench's
 * settling run at ss_cold (schematic) the inner path came within 0.1 mV 34 ns after a worst-case
-* switch with 10 pF here, and 7.5 ns after it with 0.5 pF.
+* switch with 10 pF here, and 7.5 ns after it with 0.5 pF. With the comparator's larger sampling
+* capacitors it took 8.39 ns on 1 kohm units, past half of Wc, and 6.5 ns on the present 0.5 kohm.
 xdecap_t1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the reference line
 xdecap_t3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF, fast recovery from the sampling charge
 xdecap_tc tc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, the driver's common-mode reference
