@@ -10,6 +10,7 @@ export VERILOG_FILES = $(RIBTX4_ROOT)/rtl/tx_logic.sv \
                        $(RIBTX4_ROOT)/rtl/tx_comp_cal.sv \
                        $(RIBTX4_ROOT)/rtl/tx_level_trim.sv \
                        $(RIBTX4_ROOT)/rtl/tx_level_trim_trial.sv \
+                       $(RIBTX4_ROOT)/rtl/tx_step_load.sv \
                        $(RIBTX4_ROOT)/rtl/tx_datapath.sv
 export SDC_FILE = $(RIBTX4_ROOT)/flow/tx_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
@@ -20,12 +21,15 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE :=
 
 # Slow and fast corners
-# Both slow Liberty files are at 1.60 V, below the lane's 1.71 V; tx_logic.sh
-# tells why the hot one bounds every slow corner of the lane.
+# Every Liberty file that flow/report.tcl judges is repaired here. Both slow
+# files are at 1.60 V, below the lane's 1.71 V, and tx_logic.sh tells why
+# each bounds its end of the lane.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS         = slow fast
-export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export CORNERS              = slow_hot slow_cold fast_cold fast_hot
+export SLOW_HOT_LIB_FILES   = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_COLD_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES   = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # Floorplan
 export CORE_UTILIZATION = 30

@@ -10,8 +10,9 @@ set liberty $::env(LIBERTY_DIR)
 set views {
     ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95 tt_025C_1v80
 }
-set judged {ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95}
-set printed {ss_n40C_1v60}
+# Both slow files are judged, because no Liberty lies at the lane's 1.71 V and
+# each bounds one end of its temperature range (flow/tx_logic.sh).
+set judged {ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95}
 
 # Load the routed block
 define_corners {*}$views
@@ -57,16 +58,15 @@ foreach view $judged {
     set hold_slack [expr {min($hold_slack, $hold)}]
 }
 
-# Print the cold slow Liberty's slacks, which gate nothing
-foreach view $printed {
-    puts [format "flow: %s, worst setup slack %.3f ns, worst hold slack %.3f ns (printed only)" \
-              $view [worst_slack_at $view max] [worst_slack_at $view min]]
-}
-
-# Print the worst paths
+# Print the worst paths and every failing endpoint
 foreach view $judged {
     report_checks -path_delay max -corner $view -fields {slew cap fanout} -digits 3
     report_checks -path_delay min -corner $view -fields {slew cap fanout} -digits 3
+    foreach delay {max min} {
+        puts "flow: $view, $delay paths with negative slack, by endpoint"
+        report_checks -path_delay $delay -corner $view -slack_max 0 -group_path_count 10000 \
+            -endpoint_path_count 1 -format end -digits 3
+    }
 }
 
 # Clock-to-output of the streams
@@ -88,8 +88,8 @@ puts $file "* Streams msb and lsb change after ck250 rises, with the SDC's 5 % d
 foreach view $views {
     puts $file [format "*   %s  earliest %.3f  latest %.3f" $view $earliest($view) $latest($view)]
 }
-puts $file "* A slow corner takes the latest change of its Liberty, the fast corner the"
-puts $file "* earliest, and tt the mid-point of the typical Liberty's window."
+puts $file "* ss_hot takes the latest change of ss_100C_1v60, ss_cold that of ss_n40C_1v60,"
+puts $file "* ff_cold the earliest of ff_n40C_1v95, and tt the mid-point of tt_025C_1v80."
 puts $file [format ".param tco_tt = %.3fn" [expr {($earliest(tt_025C_1v80) + $latest(tt_025C_1v80)) / 2}]]
 puts $file [format ".param tco_ss_hot = %.3fn" $latest(ss_100C_1v60)]
 puts $file [format ".param tco_ss_cold = %.3fn" $latest(ss_n40C_1v60)]

@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 # Port groups
 set stream_outputs [get_ports {msb[*] lsb[*]}]
 set control_outputs [get_ports {driver_en trim_m[*] trim_l[*] comp_en comp_sel comp_neg comp_swap comp_short comp_trim[*] comp_clk}]
-set status_outputs [get_ports {word_clock trained cal_timeout trim_timeout range_error state[*]}]
+set status_outputs [get_ports {word_clock trained cal_timeout trim_timeout range_error swap_error state[*]}]
 set word_inputs [get_ports {data[*] prbs_en}]
 set asynchronous_inputs [get_ports {rst_n link_en comp_out}]
 
@@ -70,35 +70,88 @@ set_input_delay {*}$outside -min 0.1 $word_inputs
 set_max_delay 4.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
+# Registers of a group, by name
+# Every pattern must find at least one register, so that a renamed register
+# stops the flow here instead of leaving its paths on the wrong budget.
+proc registers_named {patterns} {
+    set found {}
+    foreach pattern $patterns {
+        set matched {}
+        foreach register [all_registers -cells] {
+            if {[string match $pattern [get_full_name $register]]} {
+                lappend matched $register
+            }
+        }
+        if {[llength $matched] == 0} {
+            error "tx_logic.sdc: no register matches $pattern"
+        }
+        set found [concat $found $matched]
+    }
+    return $found
+}
+
+proc registers_loaded_from {from} {
+    set registers [all_registers -cells]
+    set loaded {}
+    foreach cell [get_fanout -from $from -endpoints_only -only_cells] {
+        if {[lsearch -exact $registers $cell] >= 0} {
+            lappend loaded $cell
+        }
+    }
+    if {[llength $loaded] == 0} {
+        error "tx_logic.sdc: no register is loaded from [get_full_name $from]"
+    }
+    return $loaded
+}
+
 # Control registers
-# The sequencer, the calibration and the level trim load only when step is
-# high, on every second ck250 edge, and so do the held codes, whose store and
-# clear are gated by step, and the sequencer's copies of link and of the held
-# codes' check. Paths between these registers therefore have two cycles. The
-# level trim's candidates, the parity check, the synchronisers, the data path
-# and the output registers load on every edge and keep one.
+# The sequencer, the calibration, the level trim, the held codes with their
+# check, and the copies of link and of that check load only when step is
+# high, on every second ck250 edge. A path between two of them is launched on
+# one step and captured on the next, two ck250 cycles later. The step
+# register, the level trim's candidates, the synchronisers, the data path and
+# its selects, and the output registers load on every edge and keep one cycle.
+set candidate_registers [registers_named {level_trim.candidate_*}]
 set step_registers {}
-set candidate_registers {}
-foreach register [all_registers -cells] {
-    set name [get_full_name $register]
-    if {[string match {level_trim.candidate_*} $name]} {
-        lappend candidate_registers $register
-    } elseif {[string match {level_trim.*} $name] || [string match {sequencer.*} $name]
-              || [string match {comp_cal.*} $name]
-              || [string match {link_step*} $name] || [string match {held_ready*} $name]
-              || ([string match {regs.*} $name] && ![string match {regs.parity_ok*} $name])} {
+foreach register [registers_named {sequencer.* comp_cal.* level_trim.* regs.* link_step* held_ready* held_lost*}] {
+    if {[lsearch -exact $candidate_registers $register] < 0} {
         lappend step_registers $register
     }
 }
 set_multicycle_path -setup 2 -from $step_registers -to $step_registers
 set_multicycle_path -hold 1 -from $step_registers -to $step_registers
 
+# Comparator decision
+# comp_out passes two synchroniser stages, and a small input resolves late, so
+# the second stage can change on any ck250 edge, one cycle before a step. The
+# paths from it into the registers that hold the decision therefore keep one
+# cycle, as they start outside every multicycle group. A holder loads only on
+# a step and keeps its value until the next, so its paths onward into the
+# step registers keep the two cycles of the group above.
+set decision_first [registers_loaded_from [get_ports comp_out]]
+if {[llength $decision_first] != 1} {
+    error "tx_logic.sdc: comp_out reaches [llength $decision_first] registers, not one synchroniser stage"
+}
+set decision_second [registers_loaded_from [get_pins -of_objects $decision_first -filter "direction == output"]]
+if {[llength $decision_second] != 1} {
+    error "tx_logic.sdc: the first decision stage reaches [llength $decision_second] registers, not one second stage"
+}
+foreach holder [registers_loaded_from [get_pins -of_objects $decision_second -filter "direction == output"]] {
+    if {[lsearch -exact $step_registers $holder] < 0} {
+        error "tx_logic.sdc: [get_full_name $holder] takes the decision but does not load on a step"
+    }
+    if {![string match {*.decision_held*} [get_full_name $holder]]} {
+        error "tx_logic.sdc: [get_full_name $holder] takes the decision from the synchroniser but is no decision holder"
+    }
+}
+
 # Level-trim candidates
 # tx_level_trim registers the next trial for both decisions on every ck250
-# edge. Their inputs, the search state and the codes, change only when a
-# decision is taken or a search starts, and the next decision reads the
-# candidates at least eight ck250 cycles later, so these paths have four
-# cycles. The choice by the decision keeps one.
+# edge. Their inputs, the search state and the codes, change only on the step
+# that takes a decision or starts a search, and the next such step reads the
+# candidates at least eight ck250 cycles later, so a path from the search
+# state into the candidates has four cycles. The choice by the held decision
+# is a step path of two.
 set search_registers {}
 foreach register $step_registers {
     if {[string match {level_trim.*} [get_full_name $register]]} {

@@ -6,17 +6,16 @@
 # make lvs fails as installed, so it is not run.
 #
 # sky130_fd_sc_hd's Liberty covers the slow corner at 1.60 V (100 and -40 C) and
-# the fast corner at 1.95 V (-40 and 100 C). By the Liberty's own tables
-# (inv_2, nand2_1, buf_2, clkbuf_16 and dfrtp_1, middle of each table, with
-# the voltage interpolated between 1.60 and 1.76 V), a cell at 1.71 V is 24 to
-# 41 % faster than at 1.60 V. At 1.60 V the -40 C Liberty is up to 24 % slower
-# than the 100 C one, so at 1.71 V and -50 C a cell is still 10 to 23 % faster
-# than ss_100C_1v60, and from 100 to 125 C it slows by at most 0.1 %. The flow
-# therefore repairs at ss_100C_1v60 and takes it for every slow corner of the
-# lane (1.71 V, -50 to 125 C), and flow/report.tcl prints ss_n40C_1v60 beside
-# it. 1.95 V is 3.7 to 5.5 % faster than 1.89 V, while -40 to -50 C speeds the
-# registers by at most 0.4 % and 100 to 125 C the gates by at most 2.4 %, so
-# ff_n40C_1v95 and ff_100C_1v95, which the report both judges, stand for
+# the fast corner at 1.95 V (-40 and 100 C), and no Liberty lies at the lane's
+# 1.71 V and -50 C, so the flow repairs and flow/report.tcl judges both slow
+# files, each of which bounds its own end of the lane. By the Liberty's own
+# tables (inv_2, nand2_1, buf_2, clkbuf_16 and dfrtp_1, middle of each table,
+# the voltage interpolated between ss_n40C_1v60 and ss_n40C_1v76), a cell at
+# -40 C is 28 to 50 % slower at 1.60 V than at 1.71 V, while -40 to -50 C,
+# extrapolated from the two 1.60 V files, slows it by at most 1.3 % and 100 to
+# 125 C by at most 3.1 %. 1.95 V is 3.0 to 5.0 % faster than 1.89 V at -40 C,
+# while -40 to -50 C speeds a cell by at most 1.4 % and 100 to 125 C by at most
+# 2.9 %, so ff_n40C_1v95 and ff_100C_1v95, both repaired and judged, stand for
 # 1.89 V at both ends.
 #
 # Usage: flow/tx_logic.sh [--update]
@@ -40,7 +39,10 @@ done
 
 # Run the flow
 # Four threads for placement and routing, so that the run is the same on any
-# machine with that many cores or more.
+# machine with that many cores or more. make flow on this tree took 11.5
+# minutes, 5.2 of them in detailed routing and 2.2 in global routing with its
+# repair, and left 0.206 ns of setup slack (ss_n40C_1v60) and 0.126 ns of hold
+# slack (ff_n40C_1v95).
 rm -rf "$work"
 mkdir -p "$work"
 echo "flow: tx_logic from rtl to a routed block, logs in $work/logs"

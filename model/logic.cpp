@@ -8,8 +8,6 @@
 
 #include "Vtx_logic.h"
 #include "Vtx_logic___024root.h"
-#include "Vtx_logic_half.h"
-#include "Vtx_logic_half___024root.h"
 
 namespace ribtx4::model {
 
@@ -63,6 +61,7 @@ public:
         out.cal_timeout = model_->cal_timeout;
         out.trim_timeout = model_->trim_timeout;
         out.range_error = model_->range_error;
+        out.swap_error = model_->swap_error;
         out.state = model_->state;
         return out;
     }
@@ -72,15 +71,18 @@ public:
                 static_cast<int>(Root::tx_logic__DOT__WAIT_SETTLE), static_cast<int>(Root::tx_logic__DOT__WAIT_WAKE)};
     }
 
+    // Data bits sit at the Hamming positions that are not powers of two, the
+    // check bits at 1, 2, 4, 8 and 16, and the overall parity at 0.
     void flip_held_code_bit(int bit) override {
-        if (bit < 0 || bit >= 15)
-            throw std::out_of_range("held code bit " + std::to_string(bit) + " outside 0 to 14");
-        Root& root = *model_->rootp;
-        auto& code = bit < 5    ? root.tx_logic__DOT__regs__DOT__code_msb
-                     : bit < 10 ? root.tx_logic__DOT__regs__DOT__code_lsb
-                                : root.tx_logic__DOT__regs__DOT__code_comparator;
-        code ^= 1u << (bit % 5);
+        static const std::array<int, held_word_bits> positions = {3,  5,  6,  7,  9,  10, 11, 12, 13, 14, 15,
+                                                                  17, 18, 19, 20, 21, 1,  2,  4,  8,  16, 0};
+        if (bit < 0 || bit >= held_word_bits)
+            throw std::out_of_range("held code bit " + std::to_string(bit) + " outside 0 to " +
+                                    std::to_string(held_word_bits - 1));
+        model_->rootp->tx_logic__DOT__regs__DOT__word ^= 1u << positions[bit];
     }
+
+    std::uint32_t held_word() const override { return model_->rootp->tx_logic__DOT__regs__DOT__word; }
 
 private:
     VerilatedContext context_;
@@ -89,9 +91,7 @@ private:
 
 }  // namespace
 
-std::unique_ptr<Logic> Logic::make(LogicBuild build, std::uint64_t seed) {
-    if (build == LogicBuild::half_wait)
-        return std::make_unique<VerilatedLogic<Vtx_logic_half, Vtx_logic_half___024root>>(seed);
+std::unique_ptr<Logic> Logic::make(std::uint64_t seed) {
     return std::make_unique<VerilatedLogic<Vtx_logic, Vtx_logic___024root>>(seed);
 }
 

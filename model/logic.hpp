@@ -7,9 +7,6 @@
 
 namespace ribtx4::model {
 
-// standard: the RTL as written; half_wait: WAIT_CODE halved at Verilation
-enum class LogicBuild { standard, half_wait };
-
 struct LogicInputs {
     bool reset_n = false;
     bool link_en = false;
@@ -36,6 +33,7 @@ struct LogicOutputs {
     bool cal_timeout = false;
     bool trim_timeout = false;
     bool range_error = false;
+    bool swap_error = false;
     int state = 0;
 };
 
@@ -52,7 +50,7 @@ std::string state_name(int state);
 
 class Logic {
 public:
-    static std::unique_ptr<Logic> make(LogicBuild build, std::uint64_t seed);
+    static std::unique_ptr<Logic> make(std::uint64_t seed);
     virtual ~Logic() = default;
 
     // One ck250 level with the inputs given, evaluated
@@ -60,8 +58,13 @@ public:
     virtual LogicOutputs outputs() const = 0;
     virtual LogicParameters parameters() const = 0;
 
-    // Upsets one bit of the held codes (0-4 trim_m, 5-9 trim_l, 10-14 comp_trim)
+    // Upsets one bit of the held code word: 0-4 trim_m, 5-9 trim_l, 10-14
+    // comp_trim, 15 the valid bit, 16-21 the check bits
+    static constexpr int held_word_bits = 22;
     virtual void flip_held_code_bit(int bit) = 0;
+
+    // Held code word by Hamming position (overall parity at 0, valid bit at 21)
+    virtual std::uint32_t held_word() const = 0;
 };
 
 }  // namespace ribtx4::model

@@ -9,7 +9,9 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <memory>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -65,14 +67,47 @@ double inner_level(const BlockFigures& figures, int code_msb, int code_lsb) {
     return 0.5 * (seen_level(figures, 2, code_msb, code_lsb) - seen_level(figures, 1, code_msb, code_lsb));
 }
 
-// Code pair whose mean levels best meet their taps
-Codes nearest_codes(const BlockFigures& figures) {
+// Outer level against its tap, and the level ratio 3 inner / outer against 1,
+// each with the step of the code that trims it: both codes for the outer
+// level, the LSB code for the ratio
+struct PairFigures {
+    double outer_error_v = 0;
+    double outer_step_v = 0;
+    double ratio = 0;
+    double ratio_step = 0;
+};
+
+// Step of the outer level for one code more on both bridges, each code moved
+// the way its range allows
+double outer_step(const BlockFigures& figures, int code_msb, int code_lsb) {
+    const int msb = code_msb < code_count - 1 ? 1 : -1;
+    const int lsb = code_lsb < code_count - 1 ? 1 : -1;
+    const double outer = outer_level(figures, code_msb, code_lsb);
+    return std::fabs(outer_level(figures, code_msb + msb, code_lsb) - outer) +
+           std::fabs(outer_level(figures, code_msb, code_lsb + lsb) - outer);
+}
+
+PairFigures pair_figures(const BlockFigures& figures, int code_msb, int code_lsb) {
+    const int lsb = code_lsb < code_count - 1 ? 1 : -1;
+    const auto ratio = [&](int m, int l) { return 3 * inner_level(figures, m, l) / outer_level(figures, m, l); };
+    PairFigures pair;
+    const double outer = outer_level(figures, code_msb, code_lsb);
+    pair.outer_error_v = outer - figures.taps.outer_v;
+    pair.outer_step_v = outer_step(figures, code_msb, code_lsb);
+    pair.ratio = ratio(code_msb, code_lsb);
+    pair.ratio_step = std::fabs(ratio(code_msb, code_lsb + lsb) - pair.ratio);
+    return pair;
+}
+
+// Best pair of a table: outer level and ratio nearest their targets, in steps
+Codes best_pair(const BlockFigures& figures) {
     Codes best;
     double best_error = INFINITY;
     for (int m = 0; m < code_count; ++m)
         for (int l = 0; l < code_count; ++l) {
-            const double error = std::pow(outer_level(figures, m, l) / figures.taps.outer_v - 1, 2) +
-                                 std::pow(inner_level(figures, m, l) / figures.taps.inner_v - 1, 2);
+            const PairFigures pair = pair_figures(figures, m, l);
+            const double error = std::pow(pair.outer_error_v / pair.outer_step_v, 2) +
+                                 std::pow((pair.ratio - 1) / pair.ratio_step, 2);
             if (error < best_error) {
                 best_error = error;
                 best = {m, l};
@@ -81,10 +116,17 @@ Codes nearest_codes(const BlockFigures& figures) {
     return best;
 }
 
+// A trained pair is within half a step when neither its outer level nor its
+// ratio lies more than half a step further from its target than the best pair's
+bool within_half_step(const BlockFigures& figures, const Codes& trained, const Codes& best) {
+    const PairFigures got = pair_figures(figures, trained.msb, trained.lsb);
+    const PairFigures aim = pair_figures(figures, best.msb, best.lsb);
+    return std::fabs(got.outer_error_v) <= std::fabs(aim.outer_error_v) + 0.5 * aim.outer_step_v + 1e-9 &&
+           std::fabs(got.ratio - 1) <= std::fabs(aim.ratio - 1) + 0.5 * aim.ratio_step + 1e-9;
+}
+
 // Distance of each mean level from its tap, against one step of the code that
 // trims it: the common code for the outer levels, the LSB code for the inner.
-// The two codes act on both levels, so a pair can sit two codes from the
-// nearest pair and still hold each level within one step of its tap.
 struct LevelErrors {
     double outer_v = 0;
     double inner_v = 0;
@@ -97,14 +139,13 @@ struct LevelErrors {
 };
 
 LevelErrors level_errors(const BlockFigures& figures, int code_msb, int code_lsb) {
-    const int common_step = code_msb < code_count - 1 && code_lsb < code_count - 1 ? 1 : -1;
     const int lsb_step = code_lsb < code_count - 1 ? 1 : -1;
     const double outer = outer_level(figures, code_msb, code_lsb);
     const double inner = inner_level(figures, code_msb, code_lsb);
     LevelErrors errors;
     errors.outer_v = outer - figures.taps.outer_v;
     errors.inner_v = inner - figures.taps.inner_v;
-    errors.outer_step_v = std::fabs(outer_level(figures, code_msb + common_step, code_lsb + common_step) - outer);
+    errors.outer_step_v = outer_step(figures, code_msb, code_lsb);
     errors.inner_step_v = std::fabs(inner_level(figures, code_msb, code_lsb + lsb_step) - inner);
     return errors;
 }
@@ -128,29 +169,42 @@ std::string fixed(double value, int digits) {
 }
 
 // Case settings, every key checked
+struct Reference {
+    bool given = false;
+    std::optional<double> diff_tau_s;
+    std::optional<double> common_tau_s;
+    std::optional<double> settle_s;
+    double decision_delay_s = 0;
+};
+
 struct Scenario {
     std::string kind = "train";
     double noise_rms_v = 0;
     std::vector<std::uint64_t> seeds = {1};
-    LogicBuild build = LogicBuild::standard;
     bool swap_ignored = false;
+    double decision_delay_s = 0;
     int idle_word_clocks = ::idle_word_clocks;
-    std::vector<int> upset_bits;
+    std::string upset_state;
+    std::vector<std::vector<int>> upsets;
     std::string drop_state;
     std::vector<int> drop_after_word_clocks;
     std::vector<std::uint32_t> data_words;
+    Reference reference;
 };
 
-Scenario read_scenario(const json& value) {
-    static const std::set<std::string> known = {"kind",         "noise_rms_v", "seeds",      "seed_count",
-                                                "build",        "swap_ignored", "idle_word_clocks",
-                                                "upset_bits",   "drop_state",  "drop_after_word_clocks",
-                                                "data_words"};
+void check_keys(const json& value, const std::set<std::string>& known, const std::string& what) {
     if (!value.is_object())
-        throw std::runtime_error("scenario is not an object");
+        throw std::runtime_error(what + " is not an object");
     for (auto item = value.begin(); item != value.end(); ++item)
         if (!known.count(item.key()))
-            throw std::runtime_error("unknown scenario key " + item.key());
+            throw std::runtime_error("unknown " + what + " key " + item.key());
+}
+
+Scenario read_scenario(const json& value) {
+    check_keys(value,
+               {"kind", "noise_rms_v", "seeds", "seed_count", "swap_ignored", "decision_delay_s", "idle_word_clocks",
+                "upset_state", "upsets", "drop_state", "drop_after_word_clocks", "data_words", "reference"},
+               "scenario");
     Scenario scenario;
     scenario.kind = value.value("kind", scenario.kind);
     scenario.noise_rms_v = value.value("noise_rms_v", 0.0);
@@ -161,34 +215,42 @@ Scenario read_scenario(const json& value) {
         for (std::uint64_t seed = 1; seed <= value.at("seed_count").get<std::uint64_t>(); ++seed)
             scenario.seeds.push_back(seed);
     }
-    const std::string build = value.value("build", std::string("standard"));
-    if (build != "standard" && build != "half_wait")
-        throw std::runtime_error("unknown build " + build);
-    scenario.build = build == "half_wait" ? LogicBuild::half_wait : LogicBuild::standard;
     scenario.swap_ignored = value.value("swap_ignored", false);
+    scenario.decision_delay_s = value.value("decision_delay_s", 0.0);
     scenario.idle_word_clocks = value.value("idle_word_clocks", scenario.idle_word_clocks);
-    if (value.contains("upset_bits"))
-        scenario.upset_bits = value.at("upset_bits").get<std::vector<int>>();
+    scenario.upset_state = value.value("upset_state", std::string());
+    if (value.contains("upsets"))
+        scenario.upsets = value.at("upsets").get<std::vector<std::vector<int>>>();
     scenario.drop_state = value.value("drop_state", std::string());
     if (value.contains("drop_after_word_clocks"))
         scenario.drop_after_word_clocks = value.at("drop_after_word_clocks").get<std::vector<int>>();
     if (value.contains("data_words"))
         scenario.data_words = value.at("data_words").get<std::vector<std::uint32_t>>();
+    if (value.contains("reference")) {
+        const json& reference = value.at("reference");
+        check_keys(reference, {"diff_tau_s", "common_tau_s", "settle_s", "decision_delay_s"}, "reference");
+        scenario.reference.given = true;
+        if (reference.contains("diff_tau_s"))
+            scenario.reference.diff_tau_s = reference.at("diff_tau_s").get<double>();
+        if (reference.contains("common_tau_s"))
+            scenario.reference.common_tau_s = reference.at("common_tau_s").get<double>();
+        if (reference.contains("settle_s"))
+            scenario.reference.settle_s = reference.at("settle_s").get<double>();
+        scenario.reference.decision_delay_s = reference.value("decision_delay_s", 0.0);
+    }
     if (scenario.seeds.empty())
         throw std::runtime_error("no seeds");
     return scenario;
 }
 
 void check_expectation_keys(const json& expect) {
-    static const std::set<std::string> known = {"trained",        "fault_flags", "codes_within",
-                                                "max_reset_to_trained_wclk", "max_idle_to_trained_wclk",
-                                                "min_rlm",        "flag",        "mis_trim",
-                                                "full_training_on_wake",     "gray_order"};
-    if (!expect.is_object() || expect.empty())
+    if (expect.empty())
         throw std::runtime_error("expectation is missing or empty");
-    for (auto item = expect.begin(); item != expect.end(); ++item)
-        if (!known.count(item.key()))
-            throw std::runtime_error("unknown expectation key " + item.key());
+    check_keys(expect,
+               {"trained", "fault_flags", "codes_within", "half_step", "max_reset_to_trained_wclk",
+                "max_idle_to_trained_wclk", "min_rlm", "flag", "no_flag", "pulled", "reference_codes",
+                "full_training_on_wake", "corrected", "full_training", "valid_cleared", "gray_order", "state_after_drop"},
+               "expectation");
 }
 
 // One finished training
@@ -200,26 +262,40 @@ struct Trial {
     bool cal_timeout = false;
     bool trim_timeout = false;
     bool range_error = false;
+    bool swap_error = false;
+    int pulled_decisions = 0;  // level-trim decisions at a pulled comparator trim
     std::vector<std::string> reasons;
     Codes codes;
 };
 
+// Count of trainings judged at half a step, and of those within, by case group
+struct HalfStepCount {
+    int judged = 0;
+    int within = 0;
+};
+std::map<std::string, HalfStepCount> half_step_counts;
+
 // Check a training against its expectation
 void judge(const BlockFigures& figures, const json& expect, const Trial& trial, const std::string& label,
-           Outcome& outcome) {
-    const Codes nearest = nearest_codes(figures);
+           Outcome& outcome, HalfStepCount* count = nullptr, const Codes* reference = nullptr) {
+    const Codes best = best_pair(figures);
     const double rlm = model_rlm(figures, trial.codes.msb, trial.codes.lsb);
+    const PairFigures got = pair_figures(figures, trial.codes.msb, trial.codes.lsb);
+    const PairFigures aim = pair_figures(figures, best.msb, best.lsb);
     const LevelErrors errors = level_errors(figures, trial.codes.msb, trial.codes.lsb);
     std::string reasons;
     for (const std::string& reason : trial.reasons)
         reasons += (reasons.empty() ? "" : ", ") + reason;
-    outcome.note(label + "codes " + codes_text(trial.codes.msb, trial.codes.lsb) + " (nearest " +
-                 codes_text(nearest.msb, nearest.lsb) + "), outer " + fixed(1e3 * errors.outer_v, 2) + " mV of " +
-                 fixed(1e3 * errors.outer_step_v, 2) + ", inner " + fixed(1e3 * errors.inner_v, 2) + " mV of " +
-                 fixed(1e3 * errors.inner_step_v, 2) + ", rlm " + fixed(rlm, 3) + ", reset to trained " +
-                 std::to_string(trial.reset_to_trained_wclk) + ", idle to trained " +
+    outcome.note(label + "codes " + codes_text(trial.codes.msb, trial.codes.lsb) + " (best " +
+                 codes_text(best.msb, best.lsb) + "), outer " + fixed(1e3 * got.outer_error_v, 2) + " mV (best " +
+                 fixed(1e3 * aim.outer_error_v, 2) + ", step " + fixed(1e3 * aim.outer_step_v, 2) + "), ratio " +
+                 fixed(got.ratio, 4) + " (best " + fixed(aim.ratio, 4) + ", step " + fixed(aim.ratio_step, 4) +
+                 "), rlm " + fixed(rlm, 4) + " (best " + fixed(model_rlm(figures, best.msb, best.lsb), 4) +
+                 "), reset to trained " + std::to_string(trial.reset_to_trained_wclk) + ", idle to trained " +
                  std::to_string(trial.idle_to_trained_wclk) + ", flags " + std::to_string(trial.fault_flags) +
-                 (reasons.empty() ? "" : " (" + reasons + ")"));
+                 (reasons.empty() ? "" : " (" + reasons + ")") +
+                 (trial.pulled_decisions ? ", " + std::to_string(trial.pulled_decisions) + " pulled decisions" : "") +
+                 (reference ? ", reference " + codes_text(reference->msb, reference->lsb) : ""));
 
     if (expect.contains("trained") && expect["trained"].get<bool>() != trial.trained)
         outcome.fail(label + (trial.trained ? "trained, not expected" : "not trained"));
@@ -229,6 +305,15 @@ void judge(const BlockFigures& figures, const json& expect, const Trial& trial, 
     if (expect.contains("codes_within") && (!trial.trained || !errors.within(expect["codes_within"].get<int>())))
         outcome.fail(label + "levels more than " + std::to_string(expect["codes_within"].get<int>()) +
                      " code step from their taps");
+    if (expect.value("half_step", false)) {
+        const bool within = trial.trained && within_half_step(figures, trial.codes, best);
+        if (count) {
+            ++count->judged;
+            count->within += within;
+        }
+        if (!within)
+            outcome.fail(label + "outer level or ratio more than half a step beyond the best pair's");
+    }
     if (expect.contains("max_reset_to_trained_wclk") &&
         (trial.reset_to_trained_wclk < 0 ||
          trial.reset_to_trained_wclk > expect["max_reset_to_trained_wclk"].get<int>()))
@@ -239,74 +324,46 @@ void judge(const BlockFigures& figures, const json& expect, const Trial& trial, 
         outcome.fail(label + "idle to trained over its limit");
     if (expect.contains("min_rlm") && (!trial.trained || rlm < expect["min_rlm"].get<double>()))
         outcome.fail(label + "rlm below its limit");
-    if (expect.contains("flag")) {
-        const std::string flag = expect["flag"].get<std::string>();
-        const bool raised = flag == "any"            ? trial.fault_flags > 0
-                            : flag == "cal_timeout"  ? trial.cal_timeout
-                            : flag == "trim_timeout" ? trial.trim_timeout
-                            : flag == "range_error"  ? trial.range_error
-                                                     : throw std::runtime_error("unknown flag " + flag);
-        if (!raised)
-            outcome.fail(label + flag + " not raised");
+    const auto raised = [&](const std::string& flag) {
+        return flag == "any"            ? trial.fault_flags > 0
+               : flag == "cal_timeout"  ? trial.cal_timeout
+               : flag == "trim_timeout" ? trial.trim_timeout
+               : flag == "range_error"  ? trial.range_error
+               : flag == "swap_error"   ? trial.swap_error
+                                        : throw std::runtime_error("unknown flag " + flag);
+    };
+    if (expect.contains("flag") && !raised(expect["flag"].get<std::string>()))
+        outcome.fail(label + expect["flag"].get<std::string>() + " not raised");
+    if (expect.contains("no_flag") && raised(expect["no_flag"].get<std::string>()))
+        outcome.fail(label + expect["no_flag"].get<std::string>() + " raised");
+    if (expect.contains("pulled") && expect["pulled"].get<bool>() != (trial.pulled_decisions > 0))
+        outcome.fail(label + (trial.pulled_decisions > 0 ? "comparator trim pulled, not expected"
+                                                         : "comparator trim never pulled"));
+    if (expect.contains("reference_codes")) {
+        if (!reference)
+            throw std::runtime_error("reference_codes needs a reference in the scenario");
+        const std::string wanted = expect["reference_codes"].get<std::string>();
+        const bool same = trial.trained && trial.codes.msb == reference->msb && trial.codes.lsb == reference->lsb;
+        if (wanted != "same" && wanted != "different")
+            throw std::runtime_error("reference_codes must be same or different");
+        if (wanted == "same" && !same)
+            outcome.fail(label + "codes differ from the reference's");
+        if (wanted == "different" && same)
+            outcome.fail(label + "codes equal the reference's although a mis-trim was expected");
     }
-    if (expect.contains("mis_trim") && expect["mis_trim"].get<bool>()) {
-        const bool mis_trimmed = !trial.trained || !errors.within(1) || rlm < 0.95;
-        if (!mis_trimmed)
-            outcome.fail(label + "trimmed correctly although a mis-trim was expected");
-    }
-}
-
-// Training through the model's API
-Outcome run_training(const BlockFigures& figures, const Scenario& scenario, const json& expect) {
-    Outcome outcome;
-    for (const std::uint64_t seed : scenario.seeds) {
-        TrainingOptions options;
-        options.seed = seed;
-        options.noise_rms_v = scenario.noise_rms_v;
-        options.idle_word_clocks = scenario.idle_word_clocks;
-        options.limit_word_clocks = limit_word_clocks;
-        options.build = scenario.build;
-        if (scenario.swap_ignored)
-            throw std::runtime_error("swap_ignored needs the transmitter runner");
-        const TrainingResult result = train(figures, options);
-        Trial trial;
-        trial.trained = result.trained;
-        trial.reset_to_trained_wclk = result.reset_to_trained_wclk;
-        trial.idle_to_trained_wclk = result.idle_to_trained_wclk;
-        trial.fault_flags = result.fault_flags;
-        trial.cal_timeout = result.cal_timeout;
-        trial.trim_timeout = result.trim_timeout;
-        trial.range_error = result.range_error;
-        trial.reasons = result.flag_reasons;
-        trial.codes = {result.code_msb, result.code_lsb};
-        const std::string label = scenario.seeds.size() > 1 ? "seed " + std::to_string(seed) + ": " : "";
-        Outcome seed_outcome;
-        judge(figures, expect, trial, label, seed_outcome);
-        // Print every seed of a short list, only the failing ones of a long one
-        if (scenario.seeds.size() > 8) {
-            if (!seed_outcome.passed)
-                outcome.fail(seed_outcome.detail);
-        } else {
-            outcome.passed = outcome.passed && seed_outcome.passed;
-            outcome.note(seed_outcome.detail);
-        }
-    }
-    if (scenario.seeds.size() > 8)
-        outcome.note(std::to_string(scenario.seeds.size()) + " seeds");
-    return outcome;
 }
 
 TransmitterOptions transmitter_options(const Scenario& scenario, std::uint64_t seed) {
     TransmitterOptions options;
     options.seed = seed;
     options.noise_rms_v = scenario.noise_rms_v;
-    options.build = scenario.build;
     options.swap_ignored = scenario.swap_ignored;
+    options.decision_delay_s = scenario.decision_delay_s;
     return options;
 }
 
 bool any_flag(const LogicOutputs& outputs) {
-    return outputs.cal_timeout || outputs.trim_timeout || outputs.range_error;
+    return outputs.cal_timeout || outputs.trim_timeout || outputs.range_error || outputs.swap_error;
 }
 
 bool is_state(const LogicOutputs& outputs, SequencerState state) {
@@ -347,33 +404,144 @@ Trial trial_from(const Transmitter& transmitter, const Run& run) {
     trial.cal_timeout = out.cal_timeout;
     trial.trim_timeout = out.trim_timeout;
     trial.range_error = out.range_error;
+    trial.swap_error = out.swap_error;
     trial.reasons = transmitter.model_flags();
-    trial.fault_flags = out.cal_timeout + out.trim_timeout + out.range_error +
+    trial.fault_flags = out.cal_timeout + out.trim_timeout + out.range_error + out.swap_error +
                         static_cast<int>(trial.reasons.size());
     trial.codes = {out.trim_m, out.trim_l};
+
+    // Level-trim decisions taken away from the calibrated trim code
+    int calibrated = -1;
+    for (const Decision& decision : transmitter.decisions()) {
+        if (decision.shorted)
+            calibrated = -1;
+        else if (calibrated < 0)
+            calibrated = decision.trim;
+        else if (decision.trim != calibrated)
+            ++trial.pulled_decisions;
+    }
     return trial;
 }
 
-// Transmitter runs for a comparator with a dead swap
-Outcome run_dead_swap(const BlockFigures& figures, const Scenario& scenario, const json& expect) {
-    Outcome outcome;
-    for (const std::uint64_t seed : scenario.seeds) {
-        Transmitter transmitter(figures, transmitter_options(scenario, seed));
+BlockFigures reference_figures(const BlockFigures& figures, const Reference& reference) {
+    BlockFigures changed = figures;
+    if (reference.diff_tau_s)
+        changed.lag.diff_tau_s = *reference.diff_tau_s;
+    if (reference.common_tau_s)
+        changed.lag.common_tau_s = *reference.common_tau_s;
+    if (reference.settle_s)
+        changed.lag.settle_s = *reference.settle_s;
+    return changed;
+}
+
+// Reset to trained on the transmitter, then idle and wake
+Trial train_transmitter(const BlockFigures& figures, const TransmitterOptions& options, int idle) {
+    Transmitter transmitter(figures, options);
+    transmitter.set_link_en(true);
+    transmitter.reset();
+    const Run run = run_to_trained(transmitter);
+    Trial trial = trial_from(transmitter, run);
+    if (run.word_clocks > 0) {
+        transmitter.set_link_en(false);
+        for (int i = 0; i < idle; ++i)
+            transmitter.step();
         transmitter.set_link_en(true);
-        transmitter.reset();
-        const Run run = run_to_trained(transmitter);
-        judge(figures, expect, trial_from(transmitter, run), "", outcome);
+        const Run wake = run_to_trained(transmitter);
+        trial.idle_to_trained_wclk = wake.word_clocks;
+        if (wake.through_settle)
+            trial.reasons.push_back("wake went through SETTLE");
     }
+    return trial;
+}
+
+// Training, through the model's API or on the transmitter where the case
+// needs the comparator or the decisions
+Outcome run_training(const BlockFigures& figures, const Scenario& scenario, const json& expect,
+                     HalfStepCount& count) {
+    Outcome outcome;
+    const bool on_transmitter = scenario.swap_ignored || scenario.decision_delay_s > 0 || scenario.reference.given ||
+                                expect.contains("pulled");
+    int within = 0;
+    for (const std::uint64_t seed : scenario.seeds) {
+        Trial trial;
+        if (on_transmitter) {
+            trial = train_transmitter(figures, transmitter_options(scenario, seed), scenario.idle_word_clocks);
+        } else {
+            TrainingOptions options;
+            options.seed = seed;
+            options.noise_rms_v = scenario.noise_rms_v;
+            options.idle_word_clocks = scenario.idle_word_clocks;
+            options.limit_word_clocks = limit_word_clocks;
+            const TrainingResult result = train(figures, options);
+            trial.trained = result.trained;
+            trial.reset_to_trained_wclk = result.reset_to_trained_wclk;
+            trial.idle_to_trained_wclk = result.idle_to_trained_wclk;
+            trial.fault_flags = result.fault_flags;
+            trial.cal_timeout = result.cal_timeout;
+            trial.trim_timeout = result.trim_timeout;
+            trial.range_error = result.range_error;
+            trial.swap_error = result.swap_error;
+            trial.reasons = result.flag_reasons;
+            trial.codes = {result.code_msb, result.code_lsb};
+        }
+
+        // Reference codes: the same table and seed with the reference's lag or delay
+        std::optional<Codes> reference;
+        if (scenario.reference.given) {
+            TransmitterOptions options = transmitter_options(scenario, seed);
+            options.decision_delay_s = scenario.reference.decision_delay_s;
+            const Trial base =
+                train_transmitter(reference_figures(figures, scenario.reference), options, scenario.idle_word_clocks);
+            if (!base.trained)
+                throw std::runtime_error("the reference training did not finish");
+            reference = base.codes;
+        }
+
+        const std::string label = scenario.seeds.size() > 1 ? "seed " + std::to_string(seed) + ": " : "";
+        Outcome seed_outcome;
+        const int judged_before = count.within;
+        judge(figures, expect, trial, label, seed_outcome, &count, reference ? &*reference : nullptr);
+        within += count.within - judged_before;
+        // Print every seed of a short list, only the failing ones of a long one
+        if (scenario.seeds.size() > 8) {
+            if (!seed_outcome.passed)
+                outcome.fail(seed_outcome.detail);
+        } else {
+            outcome.passed = outcome.passed && seed_outcome.passed;
+            outcome.note(seed_outcome.detail);
+        }
+    }
+    if (scenario.seeds.size() > 8)
+        outcome.note(std::to_string(scenario.seeds.size()) + " seeds");
+    if (expect.value("half_step", false))
+        outcome.note(std::to_string(within) + " of " + std::to_string(scenario.seeds.size()) +
+                     " trainings within half a step of the best pair");
     return outcome;
 }
 
-// Train, upset one held code bit while idle, wake
+// Valid bit of the held code word, and whether the word is consistent
+bool held_valid(std::uint32_t word) { return (word >> 21) & 1; }
+
+bool held_consistent(std::uint32_t word) {
+    int syndrome = 0;
+    for (int position = 1; position < Logic::held_word_bits; ++position)
+        if ((word >> position) & 1)
+            syndrome ^= position;
+    return syndrome == 0 && __builtin_parity(word) == 0;
+}
+
+// Train, upset held code bits in TRAINED or in IDLE, and follow the logic
 Outcome run_held_code_upset(const BlockFigures& figures, const Scenario& scenario, const json& expect) {
     Outcome outcome;
-    if (scenario.upset_bits.empty())
-        throw std::runtime_error("no upset_bits");
-    for (const int bit : scenario.upset_bits) {
-        const std::string label = "bit " + std::to_string(bit) + ": ";
+    if (scenario.upsets.empty())
+        throw std::runtime_error("no upsets");
+    if (scenario.upset_state != "TRAINED" && scenario.upset_state != "IDLE")
+        throw std::runtime_error("upset_state must be TRAINED or IDLE");
+    for (const std::vector<int>& bits : scenario.upsets) {
+        std::string label = "bits";
+        for (const int bit : bits)
+            label += " " + std::to_string(bit);
+        label += ": ";
         Transmitter transmitter(figures, transmitter_options(scenario, scenario.seeds.front()));
         transmitter.set_link_en(true);
         transmitter.reset();
@@ -382,10 +550,56 @@ Outcome run_held_code_upset(const BlockFigures& figures, const Scenario& scenari
             outcome.fail(label + "first training did not finish");
             continue;
         }
+        const Codes trained = {transmitter.outputs().trim_m, transmitter.outputs().trim_l};
+        const int trained_comparator = transmitter.outputs().comp_trim;
+
+        if (scenario.upset_state == "TRAINED") {
+            for (int i = 0; i < 20; ++i)
+                transmitter.step();
+            for (const int bit : bits)
+                transmitter.flip_held_code_bit(bit);
+
+            // Follow TRAINED for a while: a single upset keeps it, a double one trains again
+            bool left = false;
+            bool through_settle = false;
+            for (int i = 0; i < 40; ++i) {
+                transmitter.step();
+                for (const LogicOutputs& cycle : transmitter.cycles())
+                    left = left || !cycle.trained || !is_state(cycle, SequencerState::trained);
+                through_settle = through_settle || is_state(transmitter.outputs(), SequencerState::settle);
+            }
+            Run again;
+            if (left)
+                again = run_to_trained(transmitter);
+            Trial trial = trial_from(transmitter, again);
+            trial.trained = !left || again.word_clocks > 0;
+            trial.reset_to_trained_wclk = first.word_clocks;
+            judge(figures, expect, trial, label, outcome);
+            if (expect.value("corrected", false)) {
+                if (left)
+                    outcome.fail(label + "left TRAINED after a single upset");
+                if (transmitter.outputs().trim_m != trained.msb || transmitter.outputs().trim_l != trained.lsb ||
+                    !held_consistent(transmitter.held_word()) || !held_valid(transmitter.held_word()))
+                    outcome.fail(label + "held codes not restored");
+            }
+            if (expect.value("full_training", false) && !(left && through_settle))
+                outcome.fail(label + "no full training after the upset");
+            continue;
+        }
+
+        // Upset in IDLE, let the check act, then wake
         transmitter.set_link_en(false);
         for (int i = 0; i < scenario.idle_word_clocks; ++i)
             transmitter.step();
-        transmitter.flip_held_code_bit(bit);
+        for (const int bit : bits)
+            transmitter.flip_held_code_bit(bit);
+        for (int i = 0; i < 10; ++i)
+            transmitter.step();
+        const std::uint32_t word = transmitter.held_word();
+        if (!held_consistent(word))
+            outcome.fail(label + "held code word still inconsistent after 10 word clocks in IDLE");
+        if (expect.contains("valid_cleared") && expect["valid_cleared"].get<bool>() == held_valid(word))
+            outcome.fail(label + (held_valid(word) ? "valid bit kept in IDLE" : "valid bit cleared in IDLE"));
         transmitter.set_link_en(true);
         const Run wake = run_to_trained(transmitter);
         Trial trial = trial_from(transmitter, wake);
@@ -394,19 +608,35 @@ Outcome run_held_code_upset(const BlockFigures& figures, const Scenario& scenari
         judge(figures, expect, trial, label, outcome);
         if (expect.value("full_training_on_wake", false) && !wake.through_settle)
             outcome.fail(label + "woke on the upset codes without a full training");
+        if (expect.value("corrected", false) &&
+            (wake.through_settle || trial.codes.msb != trained.msb || trial.codes.lsb != trained.lsb ||
+             transmitter.outputs().comp_trim != trained_comparator))
+            outcome.fail(label + "did not wake on the corrected codes");
         if (wake.trained_early)
             outcome.fail(label + "trained asserted outside TRAINED");
     }
     return outcome;
 }
 
-// Drop link_en at points of one training state, then wake
+// Step to a state; returns the word clocks taken, or -1
+int step_into(Transmitter& transmitter, SequencerState state) {
+    for (int count = 1; count <= limit_word_clocks; ++count) {
+        transmitter.step();
+        if (is_state(transmitter.outputs(), state))
+            return count;
+    }
+    return -1;
+}
+
+// Drop link_en at points of one state, then raise it again
 Outcome run_link_drop(const BlockFigures& figures, const Scenario& scenario, const json& expect) {
     Outcome outcome;
-    static const std::array<std::pair<const char*, SequencerState>, 3> states = {{
+    static const std::array<std::pair<const char*, SequencerState>, 5> states = {{
         {"SETTLE", SequencerState::settle},
         {"COMP_CAL", SequencerState::comp_cal},
         {"LEVEL_TRIM", SequencerState::level_trim},
+        {"WAKE", SequencerState::wake},
+        {"FAULT", SequencerState::fault},
     }};
     auto found = std::find_if(states.begin(), states.end(),
                               [&](const auto& entry) { return scenario.drop_state == entry.first; });
@@ -414,6 +644,7 @@ Outcome run_link_drop(const BlockFigures& figures, const Scenario& scenario, con
         throw std::runtime_error("unknown drop_state " + scenario.drop_state);
     if (scenario.drop_after_word_clocks.empty())
         throw std::runtime_error("no drop_after_word_clocks");
+    const std::string state_after = expect.value("state_after_drop", std::string("OFF"));
 
     for (const int after : scenario.drop_after_word_clocks) {
         const std::string label = scenario.drop_state + "+" + std::to_string(after) + ": ";
@@ -421,51 +652,105 @@ Outcome run_link_drop(const BlockFigures& figures, const Scenario& scenario, con
         transmitter.set_link_en(true);
         transmitter.reset();
 
-        // Step into the state, then on to the drop point
-        int entered = -1;
-        bool left = false;
-        for (int count = 0; count < limit_word_clocks; ++count) {
-            transmitter.step();
-            const bool inside = is_state(transmitter.outputs(), found->second);
-            if (entered < 0 && inside)
-                entered = count;
-            if (entered >= 0 && !inside) {
-                left = true;
-                break;
+        // A wake needs a training and an idle first
+        if (found->second == SequencerState::wake) {
+            if (run_to_trained(transmitter).word_clocks < 0) {
+                outcome.fail(label + "first training did not finish");
+                continue;
             }
-            if (entered >= 0 && count - entered + 1 >= after)
-                break;
+            transmitter.set_link_en(false);
+            for (int i = 0; i < scenario.idle_word_clocks; ++i)
+                transmitter.step();
+            transmitter.set_link_en(true);
         }
-        if (entered < 0 || left) {
-            outcome.fail(label + (entered < 0 ? "state never entered" : "state left before the drop point"));
+
+        // Step into the state, then on to the drop point
+        if (step_into(transmitter, found->second) < 0) {
+            outcome.fail(label + "state never entered");
+            continue;
+        }
+        bool left = false;
+        for (int count = 1; count < after; ++count) {
+            transmitter.step();
+            left = left || !is_state(transmitter.outputs(), found->second);
+        }
+        if (left) {
+            outcome.fail(label + "state left before the drop point");
             continue;
         }
 
-        // Drop link_en: the sequencer must go to OFF and keep trained low
+        // Drop link_en: trained stays low and the sequencer goes to its resting state.
+        // link_en reaches the sequencer three word clocks late, through its
+        // synchroniser and the step register, so a wake that ends inside them
+        // may still show TRAINED.
         transmitter.set_link_en(false);
         bool trained_while_down = false;
         for (int i = 0; i < scenario.idle_word_clocks; ++i) {
             transmitter.step();
-            trained_while_down = trained_while_down || transmitter.outputs().trained;
+            if (i >= 3)
+                trained_while_down = trained_while_down || transmitter.outputs().trained;
         }
         if (trained_while_down)
             outcome.fail(label + "trained asserted while link_en was low");
-        if (!is_state(transmitter.outputs(), SequencerState::off))
-            outcome.fail(label + "state " + state_name(transmitter.outputs().state) + " after the drop, not OFF");
+        if (transmitter.outputs().driver_en)
+            outcome.fail(label + "driver enabled while link_en was low");
+        if (state_name(transmitter.outputs().state) != state_after)
+            outcome.fail(label + "state " + state_name(transmitter.outputs().state) + " after the drop, not " +
+                         state_after);
 
-        // Wake: a full training, never the half-trained codes
+        // Raise link_en again; the flags of a fault hold until the new training starts
         transmitter.set_link_en(true);
-        const Run wake = run_to_trained(transmitter);
+        bool settled_first = false;
+        for (int i = 0; i < 8 && (is_state(transmitter.outputs(), SequencerState::off) ||
+                                  is_state(transmitter.outputs(), SequencerState::idle));
+             ++i) {
+            transmitter.step();
+            settled_first = settled_first || is_state(transmitter.outputs(), SequencerState::settle);
+        }
+        Run wake = run_to_trained(transmitter);
+        wake.through_settle = wake.through_settle || settled_first;
         Trial trial = trial_from(transmitter, wake);
         trial.reset_to_trained_wclk = -1;
         trial.idle_to_trained_wclk = wake.word_clocks;
         json checks = expect;
         checks.erase("max_reset_to_trained_wclk");
+        checks.erase("state_after_drop");
         judge(figures, checks, trial, label, outcome);
         if (expect.value("full_training_on_wake", false) && !wake.through_settle)
             outcome.fail(label + "woke without a full training");
+        if (expect.contains("full_training_on_wake") && !expect["full_training_on_wake"].get<bool>() &&
+            wake.through_settle)
+            outcome.fail(label + "trained fully where the held codes should wake");
         if (wake.trained_early)
             outcome.fail(label + "trained asserted outside TRAINED");
+    }
+    return outcome;
+}
+
+// Reset at points of the level trim, then train from the start
+Outcome run_reset_during(const BlockFigures& figures, const Scenario& scenario, const json& expect) {
+    Outcome outcome;
+    if (scenario.drop_after_word_clocks.empty())
+        throw std::runtime_error("no drop_after_word_clocks");
+    const Trial base = train_transmitter(figures, transmitter_options(scenario, scenario.seeds.front()),
+                                         scenario.idle_word_clocks);
+    for (const int after : scenario.drop_after_word_clocks) {
+        const std::string label = "reset at LEVEL_TRIM+" + std::to_string(after) + ": ";
+        Transmitter transmitter(figures, transmitter_options(scenario, scenario.seeds.front()));
+        transmitter.set_link_en(true);
+        transmitter.reset();
+        if (step_into(transmitter, SequencerState::level_trim) < 0) {
+            outcome.fail(label + "LEVEL_TRIM never entered");
+            continue;
+        }
+        for (int count = 1; count < after; ++count)
+            transmitter.step();
+        transmitter.reset();
+        const Run run = run_to_trained(transmitter);
+        Trial trial = trial_from(transmitter, run);
+        judge(figures, expect, trial, label, outcome, nullptr, &base.codes);
+        if (!run.through_settle)
+            outcome.fail(label + "trained without passing SETTLE");
     }
     return outcome;
 }
@@ -528,13 +813,15 @@ Outcome run_case(const BlockFigures& figures, const json& entry) {
     const Scenario scenario = read_scenario(entry.at("scenario"));
     const json& expect = entry.at("expect");
     check_expectation_keys(expect);
+    HalfStepCount& count = half_step_counts[entry.value("group", std::string("other"))];
     if (scenario.kind == "train")
-        return scenario.swap_ignored ? run_dead_swap(figures, scenario, expect)
-                                     : run_training(figures, scenario, expect);
+        return run_training(figures, scenario, expect, count);
     if (scenario.kind == "held_code_upset")
         return run_held_code_upset(figures, scenario, expect);
     if (scenario.kind == "link_drop")
         return run_link_drop(figures, scenario, expect);
+    if (scenario.kind == "reset_during")
+        return run_reset_during(figures, scenario, expect);
     if (scenario.kind == "gray_map")
         return run_gray_map(figures, scenario, expect);
     throw std::runtime_error("unknown scenario kind " + scenario.kind);
@@ -542,8 +829,8 @@ Outcome run_case(const BlockFigures& figures, const json& entry) {
 
 // Icarus reset test of tx_logic; returns the unknown outputs, or -1 when it cannot run
 int run_reset_test() {
-    char pattern[] = "/tmp/ribtx4_reset_XXXXXX";
-    if (mkdtemp(pattern) == nullptr)
+    std::string pattern = (fs::temp_directory_path() / "ribtx4_reset_XXXXXX").string();
+    if (mkdtemp(pattern.data()) == nullptr)
         return -1;
     const fs::path folder = pattern;
     const std::string log = (folder / "check.log").string();
@@ -654,6 +941,12 @@ int main(int argc, char** argv) {
         for (const std::string& miss : listed_misses)
             std::cout << "\n  " << miss;
     std::cout << std::endl;
+
+    std::cout << "logic bench: trainings within half a step of their table's best pair, by group\n";
+    for (const auto& [group, count] : half_step_counts)
+        if (count.judged > 0)
+            std::cout << "  " << group << ": " << count.within << " of " << count.judged << "\n";
+    std::cout << std::flush;
 
     const int unknown = run_reset_test();
     std::cout << "failures = " << misses.size() << "\n";

@@ -18,17 +18,18 @@ struct TrainingOptions {
     int idle_word_clocks = 100;
     int limit_word_clocks = 4000;
     std::string trace_path;  // CSV, one row a word clock; empty: none
-    LogicBuild build = LogicBuild::standard;
+    double decision_delay_s = 0;  // comparator clock to comp_out
 };
 
 struct TrainingResult {
     bool trained = false;
     int reset_to_trained_wclk = -1;  // -1: not reached
     int idle_to_trained_wclk = -1;   // -1: not reached, or no wake because training failed
-    int fault_flags = 0;             // cal_timeout + trim_timeout + range_error + model_flags
+    int fault_flags = 0;  // cal_timeout + trim_timeout + range_error + swap_error + model_flags
     int cal_timeout = 0;
     int trim_timeout = 0;
     int range_error = 0;
+    int swap_error = 0;
     int model_flags = 0;
     std::vector<std::string> flag_reasons;
     int code_msb = 0;

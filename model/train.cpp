@@ -7,7 +7,7 @@ namespace ribtx4::model {
 namespace {
 
 bool flagged(const LogicOutputs& outputs) {
-    return outputs.cal_timeout || outputs.trim_timeout || outputs.range_error;
+    return outputs.cal_timeout || outputs.trim_timeout || outputs.range_error || outputs.swap_error;
 }
 
 bool in_trained(const LogicOutputs& outputs) {
@@ -32,7 +32,7 @@ TrainingResult train(const BlockFigures& figures, const TrainingOptions& options
     TransmitterOptions setup;
     setup.seed = options.seed;
     setup.noise_rms_v = options.noise_rms_v.value_or(figures.comparator.noise_rms_v);
-    setup.build = options.build;
+    setup.decision_delay_s = options.decision_delay_s;
     Transmitter transmitter(figures, setup);
     if (!options.trace_path.empty())
         transmitter.trace_to(options.trace_path);
@@ -68,16 +68,20 @@ TrainingResult train(const BlockFigures& figures, const TrainingOptions& options
     result.cal_timeout = end.cal_timeout;
     result.trim_timeout = end.trim_timeout;
     result.range_error = end.range_error;
+    result.swap_error = end.swap_error;
     if (end.cal_timeout)
         result.flag_reasons.push_back("cal_timeout");
     if (end.trim_timeout)
         result.flag_reasons.push_back("trim_timeout");
     if (end.range_error)
         result.flag_reasons.push_back("range_error");
+    if (end.swap_error)
+        result.flag_reasons.push_back("swap_error");
     const std::vector<std::string> model_flags = transmitter.model_flags();
     result.model_flags = static_cast<int>(model_flags.size());
     result.flag_reasons.insert(result.flag_reasons.end(), model_flags.begin(), model_flags.end());
-    result.fault_flags = result.cal_timeout + result.trim_timeout + result.range_error + result.model_flags;
+    result.fault_flags =
+        result.cal_timeout + result.trim_timeout + result.range_error + result.swap_error + result.model_flags;
     return result;
 }
 

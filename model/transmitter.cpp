@@ -33,7 +33,7 @@ bool holds_one_symbol(const LogicOutputs& outputs) {
 }  // namespace
 
 Transmitter::Transmitter(const BlockFigures& figures, const TransmitterOptions& options)
-    : figures_(figures), options_(options), logic_(Logic::make(options.build, options.seed)), lag_(figures.lag),
+    : figures_(figures), options_(options), logic_(Logic::make(options.seed)), lag_(figures.lag),
       random_(options.seed) {
     parameters_ = logic_->parameters();
     if (std::fabs(figures_.word_clock_s - 2 * ck250_period_s) > 1e-12)
@@ -85,14 +85,19 @@ void Transmitter::clock_cycle(int half) {
     follow_outputs(before, outputs_);
 
     // Rising edge
+    // comp_out takes each decision decision_delay_s after the comparator's
+    // clock edge, and the synchroniser sees it from the first edge after that.
     time_s_ += ck250_period_s / 2;
     lag_.advance(ck250_period_s / 2);
+    while (!pending_decisions_.empty() && pending_decisions_.front().first < time_s_ - 1e-15) {
+        inputs_.comp_out = pending_decisions_.front().second != 0;
+        pending_decisions_.erase(pending_decisions_.begin());
+    }
     logic_->evaluate(true, inputs_);
     before = outputs_;
     outputs_ = logic_->outputs();
     follow_outputs(before, outputs_);
     cycles_[half] = outputs_;
-    inputs_.comp_out = last_decision_ != 0;
 }
 
 void Transmitter::follow_outputs(const LogicOutputs& before, const LogicOutputs& after) {
@@ -171,7 +176,8 @@ void Transmitter::decide() {
     last_decision_ = comparator_decision(input_v, trip_v, sigma, noise_v);
     last_input_v_ = input_v;
     decided_this_word_clock_ = true;
-    decisions_.push_back({word_clock_, last_decision_, input_v});
+    decisions_.push_back({word_clock_, last_decision_, input_v, trim, setting.shorted});
+    pending_decisions_.push_back({time_s_ + options_.decision_delay_s, last_decision_});
 }
 
 std::vector<std::string> Transmitter::model_flags() const {
@@ -187,7 +193,8 @@ void Transmitter::trace_to(const std::string& path) {
     if (!*trace_)
         throw std::runtime_error("cannot write the training trace " + path);
     *trace_ << "word_clock,state,driver_en,trim_m,trim_l,comp_trim,comp_en,comp_sel,comp_neg,comp_swap,"
-               "comp_short,comp_clk,decision,level_seen_mv,symbol,trained,cal_timeout,trim_timeout,range_error\n";
+               "comp_short,comp_clk,decision,level_seen_mv,symbol,trained,cal_timeout,trim_timeout,range_error,"
+               "swap_error\n";
 }
 
 void Transmitter::write_trace_row() {
@@ -201,7 +208,7 @@ void Transmitter::write_trace_row() {
     else
         *trace_ << ',';
     *trace_ << ',' << held_symbol(out) << ',' << out.trained << ',' << out.cal_timeout << ','
-            << out.trim_timeout << ',' << out.range_error << '\n';
+            << out.trim_timeout << ',' << out.range_error << ',' << out.swap_error << '\n';
 }
 
 }  // namespace ribtx4::model

@@ -7,6 +7,7 @@
 #include <memory>
 #include <random>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "model/analog.hpp"
@@ -18,14 +19,16 @@ namespace ribtx4::model {
 struct TransmitterOptions {
     std::uint64_t seed = 1;
     double noise_rms_v = 0;
-    LogicBuild build = LogicBuild::standard;
-    bool swap_ignored = false;  // a comparator whose swap does nothing, for the logic bench
+    bool swap_ignored = false;     // a comparator whose swap does nothing, for the logic bench
+    double decision_delay_s = 0;   // comparator clock to comp_out
 };
 
 struct Decision {
     long word_clock = 0;
     int value = 0;
     double input_v = 0;  // x as the comparator saw it
+    int trim = 0;        // comparator trim code
+    bool shorted = false;
 };
 
 class Transmitter {
@@ -53,6 +56,7 @@ public:
     std::vector<std::string> model_flags() const;
 
     void flip_held_code_bit(int bit) { logic_->flip_held_code_bit(bit); }
+    std::uint32_t held_word() const { return logic_->held_word(); }
     void trace_to(const std::string& path);
 
 private:
@@ -85,6 +89,7 @@ private:
     std::mt19937_64 random_;
     std::normal_distribution<double> noise_{0.0, 1.0};
     std::vector<Decision> decisions_;
+    std::vector<std::pair<double, int>> pending_decisions_;  // comp_out changes: time, value
     int last_decision_ = 0;
     double last_input_v_ = 0;
     bool decided_this_word_clock_ = false;

@@ -41,15 +41,14 @@ module tx_comp_cal #(
     logic       rail_high;
     logic       beside_high;
 
-    // Hold the decision
-    // The comparator is clocked three steps before its decision is taken, and
-    // its synchronised decision is still for at least two ck250 cycles before
-    // that step, so the decision is registered on every edge and the search
-    // reads the register rather than the synchroniser.
+    // Hold the synchronised decision
+    // It is taken on every step, straight from the synchroniser, and read on
+    // the next step, so the flow times only this register in one cycle from
+    // the synchroniser and the search's own logic over two.
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n)
             decision_held <= 1'b0;
-        else
+        else if (step)
             decision_held <= decision;
     end
 
@@ -84,9 +83,6 @@ module tx_comp_cal #(
     logic [1:0]            rail_ones_on_step;
     logic [1:0]            beside_ones_on_step;
 
-    // Next values, loaded on a step
-    // The step enable is applied last, so that it reaches each register through
-    // one multiplexer rather than through the next-value logic.
     always_comb begin
         trim_on_step         = trim;
         comp_clk_on_step     = comp_clk;
@@ -170,6 +166,22 @@ module tx_comp_cal #(
         end
     end
 
+    // Load on a step
+    localparam int LOAD_BITS = 5 + 1 + 1 + 1 + 1 + 1 + TIMER_BITS + 3 + 5 + 3 + 2 + 2;
+    logic [LOAD_BITS-1:0] load;
+
+    tx_step_load #(
+        .WIDTH (LOAD_BITS)
+    ) load_on_step (
+        .step    (step),
+        .present ({trim, comp_clk, done, out_of_range, busy, voting, timer, bit_index, result,
+                   vote_index, rail_ones, beside_ones}),
+        .next    ({trim_on_step, comp_clk_on_step, done_on_step, out_of_range_on_step, busy_on_step,
+                   voting_on_step, timer_on_step, bit_index_on_step, result_on_step, vote_index_on_step,
+                   rail_ones_on_step, beside_ones_on_step}),
+        .load    (load)
+    );
+
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
             trim         <= 5'd16;
@@ -184,19 +196,9 @@ module tx_comp_cal #(
             vote_index   <= 3'd0;
             rail_ones    <= 2'd0;
             beside_ones  <= 2'd0;
-        end else if (step) begin
-            trim         <= trim_on_step;
-            comp_clk     <= comp_clk_on_step;
-            done         <= done_on_step;
-            out_of_range <= out_of_range_on_step;
-            busy         <= busy_on_step;
-            voting       <= voting_on_step;
-            timer        <= timer_on_step;
-            bit_index    <= bit_index_on_step;
-            result       <= result_on_step;
-            vote_index   <= vote_index_on_step;
-            rail_ones    <= rail_ones_on_step;
-            beside_ones  <= beside_ones_on_step;
+        end else begin
+            {trim, comp_clk, done, out_of_range, busy, voting, timer, bit_index, result,
+             vote_index, rail_ones, beside_ones} <= load;
         end
     end
 

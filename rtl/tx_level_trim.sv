@@ -2,8 +2,10 @@
 `timescale 1ps / 1ps
 
 module tx_level_trim #(
-    parameter int WAIT_CODE       = 16,
-    parameter int WAIT_COMPARATOR = 2
+    parameter int WAIT_CODE       = 10,
+    parameter int WAIT_COMPARATOR = 2,
+    parameter int PULL_STEPS      = 8,
+    parameter int SWAP_LIMIT      = 12
 ) (
     input  logic       ck250,
     input  logic       rst_n,
@@ -12,15 +14,18 @@ module tx_level_trim #(
     input  logic       start,
     input  logic       run,
     input  logic       decision,
+    input  logic [4:0] calibrated,
     output logic [4:0] code_msb,
     output logic [4:0] code_lsb,
     output logic [1:0] symbol,
     output logic       sel,
     output logic       neg,
     output logic       swap,
+    output logic [4:0] comparator,
     output logic       comp_clk,
     output logic       done,
-    output logic       range_error
+    output logic       range_error,
+    output logic       swap_error
 );
 
     localparam int WAIT_DRIVER = (WAIT_CODE > WAIT_COMPARATOR) ? WAIT_CODE : WAIT_COMPARATOR;
@@ -28,6 +33,7 @@ module tx_level_trim #(
     localparam logic [TIMER_BITS-1:0] CLOCK_TIME = TIMER_BITS'(3);
 
     localparam logic [1:0] COMMON_SEARCH = 2'd0;
+    localparam logic [1:0] INNER_SEARCH  = 2'd1;
 
     // Trial state
     logic                  busy;
@@ -37,57 +43,43 @@ module tx_level_trim #(
     logic [4:0]            value;
 
     // Search state
-    logic [2:0] bit_index;
-    logic [4:0] result;
-    logic       rail_trial;
-    logic       first_trial;
-    logic       first_high;
-    logic [2:0] moves;
-    logic [6:0] trip_sum;
-
-    // Codes found so far
+    logic [2:0]        bit_index;
+    logic [4:0]        result;
+    logic              rail_trial;
+    logic signed [5:0] first_trip;
+    logic [6:0]        trip_sum;
+    logic [6:0]        inner_sum;
     logic [4:0]        common_code;
-    logic [4:0]        lsb_code;
-    logic signed [5:0] difference;
+    logic [3:0]        pulled;
+    logic [3:0]        pull_up;
 
-    // Next trial and search results
+    // Decision and the registers it leads to
+    logic              decision_held;
     logic              outer;
     logic              above;
     logic              high;
-    logic              high_held;
-    logic              launch;
-    logic              out_of_range;
-    logic              finished;
-    logic [1:0]        next_phase;
-    logic [1:0]        next_search;
-    logic [4:0]        next_value;
-    logic [2:0]        next_bit_index;
-    logic [4:0]        next_result;
-    logic              next_rail_trial;
-    logic              next_first_trial;
-    logic              next_first_high;
-    logic [2:0]        next_moves;
-    logic [6:0]        next_trip_sum;
-    logic [4:0]        next_common_code;
-    logic [4:0]        next_lsb_code;
-    logic signed [5:0] next_difference;
 
-    // Controls of the next trial
-    logic                  next_outer;
-    logic [1:0]            next_symbol;
-    logic [4:0]            next_msb;
-    logic [4:0]            next_lsb;
-    logic [TIMER_BITS-1:0] next_timer;
-
-    // Both outcomes of the next trial
-    localparam int TRIAL_BITS = 62 + TIMER_BITS;
+    // Both outcomes of the next trial, as the registers will hold them
+    localparam int TRIAL_BITS = 75 + TIMER_BITS;
     logic [TRIAL_BITS-1:0] candidate_low;
     logic [TRIAL_BITS-1:0] candidate_high;
+    logic [TRIAL_BITS-1:0] decided;
+
+    // Hold the synchronised decision
+    // It is taken on every step, straight from the synchroniser, and read on
+    // the next step, so the flow times only this register in one cycle from
+    // the synchroniser and the search's own logic over two.
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n)
+            decision_held <= 1'b0;
+        else if (step)
+            decision_held <= decision;
+    end
 
     // Read the decision as "level larger than its tap in magnitude". Swap high
     // inverts the comparator, and with neg set it compares against -Vtap.
-    assign outer = !phase[0];
-    assign above = decision ^ swap ^ neg;
+    assign outer = phase != INNER_SEARCH;
+    assign above = decision_held ^ swap ^ neg;
 
     // A higher common code raises every level, a higher LSB code lowers the inner ones
     assign high = outer ? above : !above;
@@ -98,6 +90,7 @@ module tx_level_trim #(
 
         logic                  launch_if;
         logic                  out_of_range_if;
+        logic                  swap_error_if;
         logic                  finished_if;
         logic [1:0]            phase_if;
         logic [1:0]            search_if;
@@ -105,24 +98,41 @@ module tx_level_trim #(
         logic [2:0]            bit_index_if;
         logic [4:0]            result_if;
         logic                  rail_trial_if;
-        logic                  first_trial_if;
-        logic                  first_high_if;
-        logic [2:0]            moves_if;
+        logic signed [5:0]     first_trip_if;
         logic [6:0]            trip_sum_if;
+        logic [6:0]            inner_sum_if;
         logic [4:0]            common_code_if;
         logic [4:0]            lsb_code_if;
-        logic signed [5:0]     difference_if;
+        logic [3:0]            pulled_if;
+        logic [3:0]            pull_up_if;
         logic                  outer_if;
         logic [1:0]            symbol_if;
         logic [4:0]            msb_if;
         logic [4:0]            lsb_if;
+        logic [4:0]            comparator_if;
         logic [TIMER_BITS-1:0] timer_if;
+        logic                  neg_if;
+        logic                  swap_if;
+        logic [4:0]            code_msb_after;
+        logic [4:0]            code_lsb_after;
+        logic [1:0]            symbol_after;
+        logic                  sel_after;
+        logic                  neg_after;
+        logic                  swap_after;
+        logic [4:0]            comparator_after;
+        logic                  done_after;
+        logic                  range_error_after;
+        logic                  swap_error_after;
+        logic                  busy_after;
+        logic [TIMER_BITS-1:0] timer_after;
         logic [TRIAL_BITS-1:0] trial_now;
 
         tx_level_trim_trial #(
             .WAIT_CODE       (WAIT_CODE),
             .WAIT_COMPARATOR (WAIT_COMPARATOR),
-            .TIMER_BITS      (TIMER_BITS)
+            .TIMER_BITS      (TIMER_BITS),
+            .PULL_STEPS      (PULL_STEPS),
+            .SWAP_LIMIT      (SWAP_LIMIT)
         ) step_search (
             .high             (HIGH),
             .phase            (phase),
@@ -131,18 +141,19 @@ module tx_level_trim #(
             .bit_index        (bit_index),
             .result           (result),
             .rail_trial       (rail_trial),
-            .first_trial      (first_trial),
-            .first_high       (first_high),
-            .moves            (moves),
+            .first_trip       (first_trip),
             .trip_sum         (trip_sum),
+            .inner_sum        (inner_sum),
             .common_code      (common_code),
-            .lsb_code         (lsb_code),
-            .difference       (difference),
+            .pulled           (pulled),
+            .pull_up          (pull_up),
+            .calibrated       (calibrated),
             .symbol           (symbol),
             .code_msb         (code_msb),
             .code_lsb         (code_lsb),
             .launch           (launch_if),
             .out_of_range     (out_of_range_if),
+            .swap_error       (swap_error_if),
             .finished         (finished_if),
             .next_phase       (phase_if),
             .next_search      (search_if),
@@ -150,32 +161,77 @@ module tx_level_trim #(
             .next_bit_index   (bit_index_if),
             .next_result      (result_if),
             .next_rail_trial  (rail_trial_if),
-            .next_first_trial (first_trial_if),
-            .next_first_high  (first_high_if),
-            .next_moves       (moves_if),
+            .next_first_trip  (first_trip_if),
             .next_trip_sum    (trip_sum_if),
+            .next_inner_sum   (inner_sum_if),
             .next_common_code (common_code_if),
             .next_lsb_code    (lsb_code_if),
-            .next_difference  (difference_if),
+            .next_pulled      (pulled_if),
+            .next_pull_up     (pull_up_if),
             .next_outer       (outer_if),
             .next_symbol      (symbol_if),
             .next_msb         (msb_if),
             .next_lsb         (lsb_if),
+            .next_comparator  (comparator_if),
             .next_timer       (timer_if)
         );
 
-        assign trial_now = {launch_if, out_of_range_if, finished_if, phase_if, search_if, value_if,
-                           bit_index_if, result_if, rail_trial_if, first_trial_if, first_high_if,
-                           moves_if, trip_sum_if, common_code_if, lsb_code_if, difference_if,
-                           outer_if, symbol_if, msb_if, lsb_if, timer_if};
+        // Resolve the outcome's priority before the candidate register, so
+        // that the held decision only selects between two finished words. A
+        // decision is taken with busy set and the timer at zero.
+        assign neg_if  = search_if[1];
+        assign swap_if = search_if[0];
+
+        always_comb begin
+            code_msb_after    = code_msb;
+            code_lsb_after    = code_lsb;
+            symbol_after      = symbol;
+            sel_after         = sel;
+            neg_after         = neg;
+            swap_after        = swap;
+            comparator_after  = comparator;
+            done_after        = done;
+            range_error_after = range_error;
+            swap_error_after  = swap_error;
+            busy_after        = 1'b1;
+            timer_after       = '0;
+
+            if (swap_error_if) begin
+                busy_after       = 1'b0;
+                swap_error_after = 1'b1;
+            end else if (out_of_range_if) begin
+                busy_after        = 1'b0;
+                range_error_after = 1'b1;
+            end else if (finished_if) begin
+                busy_after       = 1'b0;
+                done_after       = 1'b1;
+                code_msb_after   = common_code_if;
+                code_lsb_after   = lsb_code_if;
+                comparator_after = calibrated;
+            end else if (launch_if) begin
+                code_msb_after   = msb_if;
+                code_lsb_after   = lsb_if;
+                symbol_after     = symbol_if;
+                sel_after        = !outer_if;
+                neg_after        = neg_if;
+                swap_after       = swap_if;
+                comparator_after = comparator_if;
+                timer_after      = timer_if;
+            end
+        end
+
+        assign trial_now = {code_msb_after, code_lsb_after, symbol_after, sel_after, neg_after, swap_after,
+                            comparator_after, done_after, range_error_after, swap_error_after, busy_after,
+                            timer_after, phase_if, search_if, value_if, bit_index_if, result_if, rail_trial_if,
+                            first_trip_if, trip_sum_if, inner_sum_if, common_code_if, pulled_if, pull_up_if};
     end
 
     // Hold both outcomes in registers
     // The search state and the codes change only when a decision is taken or a
     // search starts, and the next decision reads the candidates at least eight
     // ck250 cycles later, so the flow times the paths from the level trim's
-    // registers into the candidates over four cycles (flow/tx_logic.sdc). Only
-    // the choice by the decision itself is timed in one.
+    // registers into the candidates over four cycles (flow/tx_logic.sdc). From
+    // the candidates the decision only selects, in one cycle.
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
             candidate_low  <= '0;
@@ -186,30 +242,7 @@ module tx_level_trim #(
         end
     end
 
-    // Hold the decision for the choice
-    // The comparator is clocked three steps before its decision is taken, and
-    // its synchronised decision is still for at least two ck250 cycles before
-    // that step, so the decision is registered on every edge and the choice
-    // reads the register rather than the synchroniser and its swap logic.
-    always_ff @(posedge ck250 or negedge rst_n) begin
-        if (!rst_n)
-            high_held <= 1'b0;
-        else
-            high_held <= high;
-    end
-
-    assign {launch, out_of_range, finished, next_phase, next_search, next_value,
-            next_bit_index, next_result, next_rail_trial, next_first_trial, next_first_high,
-            next_moves, next_trip_sum, next_common_code, next_lsb_code, next_difference,
-            next_outer, next_symbol, next_msb, next_lsb, next_timer} = high_held ? candidate_high : candidate_low;
-
-    // Comparator controls of the next trial
-    // Icarus takes no constant bit select inside an always block.
-    logic next_neg;
-    logic next_swap;
-
-    assign next_neg  = next_search[1];
-    assign next_swap = next_search[0];
+    assign decided = high ? candidate_high : candidate_low;
 
     // Next values
     logic [4:0]            code_msb_on_step;
@@ -218,9 +251,11 @@ module tx_level_trim #(
     logic                  sel_on_step;
     logic                  neg_on_step;
     logic                  swap_on_step;
+    logic [4:0]            comparator_on_step;
     logic                  comp_clk_on_step;
     logic                  done_on_step;
     logic                  range_error_on_step;
+    logic                  swap_error_on_step;
     logic                  busy_on_step;
     logic [TIMER_BITS-1:0] timer_on_step;
     logic [1:0]            phase_on_step;
@@ -229,17 +264,13 @@ module tx_level_trim #(
     logic [2:0]            bit_index_on_step;
     logic [4:0]            result_on_step;
     logic                  rail_trial_on_step;
-    logic                  first_trial_on_step;
-    logic                  first_high_on_step;
-    logic [2:0]            moves_on_step;
+    logic signed [5:0]     first_trip_on_step;
     logic [6:0]            trip_sum_on_step;
+    logic [6:0]            inner_sum_on_step;
     logic [4:0]            common_code_on_step;
-    logic [4:0]            lsb_code_on_step;
-    logic signed [5:0]     difference_on_step;
+    logic [3:0]            pulled_on_step;
+    logic [3:0]            pull_up_on_step;
 
-    // Next values, loaded on a step
-    // The step enable is applied last, so that it reaches each register through
-    // one multiplexer rather than through the next-value logic.
     always_comb begin
         code_msb_on_step    = code_msb;
         code_lsb_on_step    = code_lsb;
@@ -247,9 +278,11 @@ module tx_level_trim #(
         sel_on_step         = sel;
         neg_on_step         = neg;
         swap_on_step        = swap;
+        comparator_on_step  = comparator;
         comp_clk_on_step    = comp_clk;
         done_on_step        = done;
         range_error_on_step = range_error;
+        swap_error_on_step  = swap_error;
         busy_on_step        = busy;
         timer_on_step       = timer;
         phase_on_step       = phase;
@@ -258,13 +291,12 @@ module tx_level_trim #(
         bit_index_on_step   = bit_index;
         result_on_step      = result;
         rail_trial_on_step  = rail_trial;
-        first_trial_on_step = first_trial;
-        first_high_on_step  = first_high;
-        moves_on_step       = moves;
+        first_trip_on_step  = first_trip;
         trip_sum_on_step    = trip_sum;
+        inner_sum_on_step   = inner_sum;
         common_code_on_step = common_code;
-        lsb_code_on_step    = lsb_code;
-        difference_on_step  = difference;
+        pulled_on_step      = pulled;
+        pull_up_on_step     = pull_up;
 
         comp_clk_on_step = 1'b0;
 
@@ -277,6 +309,7 @@ module tx_level_trim #(
             swap_on_step        = 1'b0;
             done_on_step        = 1'b0;
             range_error_on_step = 1'b0;
+            swap_error_on_step  = 1'b0;
             busy_on_step        = 1'b0;
             timer_on_step       = '0;
 
@@ -285,6 +318,7 @@ module tx_level_trim #(
         end else if (start) begin
             done_on_step        = 1'b0;
             range_error_on_step = 1'b0;
+            swap_error_on_step  = 1'b0;
             busy_on_step        = 1'b1;
             phase_on_step       = COMMON_SEARCH;
             search_on_step      = 2'd0;
@@ -292,16 +326,18 @@ module tx_level_trim #(
             bit_index_on_step   = 3'd4;
             result_on_step      = 5'd0;
             rail_trial_on_step  = 1'b0;
-            first_trial_on_step = 1'b1;
-            moves_on_step       = 3'd0;
+            first_trip_on_step  = 6'sd0;
             trip_sum_on_step    = 7'd0;
-            difference_on_step  = 6'sd0;
+            inner_sum_on_step   = 7'd0;
+            pulled_on_step      = 4'd0;
+            pull_up_on_step     = 4'd0;
             code_msb_on_step    = 5'd16;
             code_lsb_on_step    = 5'd16;
             symbol_on_step      = 2'd3;
             sel_on_step         = 1'b0;
             neg_on_step         = 1'b0;
             swap_on_step        = 1'b0;
+            comparator_on_step  = calibrated;
             timer_on_step       = TIMER_BITS'(WAIT_COMPARATOR + 2);
 
         end else if (!run) begin
@@ -314,39 +350,33 @@ module tx_level_trim #(
 
         // Take the decision and set up the next trial
         end else if (busy) begin
-            phase_on_step       = next_phase;
-            search_on_step      = next_search;
-            value_on_step       = next_value;
-            bit_index_on_step   = next_bit_index;
-            result_on_step      = next_result;
-            rail_trial_on_step  = next_rail_trial;
-            first_trial_on_step = next_first_trial;
-            first_high_on_step  = next_first_high;
-            moves_on_step       = next_moves;
-            trip_sum_on_step    = next_trip_sum;
-            common_code_on_step = next_common_code;
-            lsb_code_on_step    = next_lsb_code;
-            difference_on_step  = next_difference;
-
-            if (out_of_range) begin
-                busy_on_step        = 1'b0;
-                range_error_on_step = 1'b1;
-            end else if (finished) begin
-                busy_on_step     = 1'b0;
-                done_on_step     = 1'b1;
-                code_msb_on_step = next_common_code;
-                code_lsb_on_step = next_lsb_code;
-            end else if (launch) begin
-                code_msb_on_step = next_msb;
-                code_lsb_on_step = next_lsb;
-                symbol_on_step   = next_symbol;
-                sel_on_step      = !next_outer;
-                neg_on_step      = next_neg;
-                swap_on_step     = next_swap;
-                timer_on_step    = next_timer;
-            end
+            {code_msb_on_step, code_lsb_on_step, symbol_on_step, sel_on_step, neg_on_step, swap_on_step,
+             comparator_on_step, done_on_step, range_error_on_step, swap_error_on_step, busy_on_step,
+             timer_on_step, phase_on_step, search_on_step, value_on_step, bit_index_on_step, result_on_step,
+             rail_trial_on_step, first_trip_on_step, trip_sum_on_step, inner_sum_on_step, common_code_on_step,
+             pulled_on_step, pull_up_on_step} = decided;
         end
     end
+
+    // Load on a step
+    localparam int LOAD_BITS = 5 + 5 + 2 + 1 + 1 + 1 + 5 + 1 + 1 + 1 + 1 + 1 + TIMER_BITS + 2 + 2 + 5 + 3 + 5 + 1
+                             + 6 + 7 + 7 + 5 + 4 + 4;
+    logic [LOAD_BITS-1:0] load;
+
+    tx_step_load #(
+        .WIDTH (LOAD_BITS)
+    ) load_on_step (
+        .step    (step),
+        .present ({code_msb, code_lsb, symbol, sel, neg, swap, comparator, comp_clk, done, range_error, swap_error, busy, timer,
+                   phase, search, value, bit_index, result, rail_trial, first_trip, trip_sum, inner_sum,
+                   common_code, pulled, pull_up}),
+        .next    ({code_msb_on_step, code_lsb_on_step, symbol_on_step, sel_on_step, neg_on_step, swap_on_step,
+                   comparator_on_step, comp_clk_on_step, done_on_step, range_error_on_step,
+                   swap_error_on_step, busy_on_step, timer_on_step, phase_on_step, search_on_step,
+                   value_on_step, bit_index_on_step, result_on_step, rail_trial_on_step, first_trip_on_step,
+                   trip_sum_on_step, inner_sum_on_step, common_code_on_step, pulled_on_step, pull_up_on_step}),
+        .load    (load)
+    );
 
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
@@ -356,9 +386,11 @@ module tx_level_trim #(
             sel         <= 1'b0;
             neg         <= 1'b0;
             swap        <= 1'b0;
+            comparator  <= 5'd16;
             comp_clk    <= 1'b0;
             done        <= 1'b0;
             range_error <= 1'b0;
+            swap_error  <= 1'b0;
             busy        <= 1'b0;
             timer       <= '0;
             phase       <= COMMON_SEARCH;
@@ -367,38 +399,16 @@ module tx_level_trim #(
             bit_index   <= 3'd4;
             result      <= 5'd0;
             rail_trial  <= 1'b0;
-            first_trial <= 1'b1;
-            first_high  <= 1'b0;
-            moves       <= 3'd0;
+            first_trip  <= 6'sd0;
             trip_sum    <= 7'd0;
+            inner_sum   <= 7'd0;
             common_code <= 5'd16;
-            lsb_code    <= 5'd16;
-            difference  <= 6'sd0;
-        end else if (step) begin
-            code_msb    <= code_msb_on_step;
-            code_lsb    <= code_lsb_on_step;
-            symbol      <= symbol_on_step;
-            sel         <= sel_on_step;
-            neg         <= neg_on_step;
-            swap        <= swap_on_step;
-            comp_clk    <= comp_clk_on_step;
-            done        <= done_on_step;
-            range_error <= range_error_on_step;
-            busy        <= busy_on_step;
-            timer       <= timer_on_step;
-            phase       <= phase_on_step;
-            search      <= search_on_step;
-            value       <= value_on_step;
-            bit_index   <= bit_index_on_step;
-            result      <= result_on_step;
-            rail_trial  <= rail_trial_on_step;
-            first_trial <= first_trial_on_step;
-            first_high  <= first_high_on_step;
-            moves       <= moves_on_step;
-            trip_sum    <= trip_sum_on_step;
-            common_code <= common_code_on_step;
-            lsb_code    <= lsb_code_on_step;
-            difference  <= difference_on_step;
+            pulled      <= 4'd0;
+            pull_up     <= 4'd0;
+        end else begin
+            {code_msb, code_lsb, symbol, sel, neg, swap, comparator, comp_clk, done, range_error, swap_error, busy, timer,
+             phase, search, value, bit_index, result, rail_trial, first_trip, trip_sum, inner_sum,
+             common_code, pulled, pull_up} <= load;
         end
     end
 

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module tx_logic #(
-    parameter int WAIT_CODE       /*verilator public*/ = 16,
+    parameter int WAIT_CODE       /*verilator public*/ = 10,
     parameter int WAIT_COMPARATOR /*verilator public*/ = 2,
     parameter int WAIT_SETTLE     /*verilator public*/ = 32,
     parameter int WAIT_WAKE       /*verilator public*/ = 25
@@ -30,13 +30,14 @@ module tx_logic #(
     output logic        cal_timeout,
     output logic        trim_timeout,
     output logic        range_error,
+    output logic        swap_error,
     output logic [3:0]  state
 );
 
     // Check the waits at elaboration. A zero wait would clock the comparator
     // together with the change it must settle from.
-    if (WAIT_CODE < 1 || WAIT_COMPARATOR < 1 || WAIT_SETTLE < 1 || WAIT_WAKE < 1 || WAIT_CODE > 700) begin : check_waits
-        $error("tx_logic: each wait must be at least 1 word clock, and WAIT_CODE at most 700");
+    if (WAIT_CODE < 1 || WAIT_COMPARATOR < 1 || WAIT_SETTLE < 1 || WAIT_WAKE < 1) begin : check_waits
+        $error("tx_logic: each wait must be at least 1 word clock");
     end
 
     logic [1:0] reset_sync;
@@ -46,6 +47,7 @@ module tx_logic #(
     logic       link;
     logic       link_step;
     logic       held_ready;
+    logic       held_lost;
     logic       decision;
     logic       step;
 
@@ -65,12 +67,13 @@ module tx_logic #(
     logic       cal_timeout_flag;
     logic       trim_timeout_flag;
     logic       range_error_flag;
+    logic       swap_error_flag;
 
     logic [4:0] held_msb;
     logic [4:0] held_lsb;
     logic [4:0] held_comparator;
     logic       held_valid_bit;
-    logic       held_parity_ok;
+    logic       held_uncorrectable;
 
     logic [4:0] cal_trim;
     logic       cal_clock;
@@ -84,8 +87,10 @@ module tx_logic #(
     logic       trim_neg;
     logic       trim_swap;
     logic       trim_clock;
+    logic [4:0] trim_comparator;
     logic       trim_done;
     logic       trim_range_error;
+    logic       trim_swap_error;
 
     logic [1:0]  held_symbol;
     logic [1:0]  symbol_pair;
@@ -118,36 +123,60 @@ module tx_logic #(
     assign link     = link_sync[1];
     assign decision = decision_sync[1];
 
+    // Advance the control once a word clock, on the edge where a word is loaded
+    // step is high exactly when word_clock is low. It comes from a register of
+    // its own, so that the word_clock output does not carry the control's
+    // enables, and that register holds its inverse, which resets to zero,
+    // because the kit's set flip-flop is about 0.8 ns slower at ss_n40C_1v60.
+    logic between_steps;
+
+    always_ff @(posedge ck250 or negedge reset_n) begin
+        if (!reset_n)
+            between_steps <= 1'b0;
+        else
+            between_steps <= !word_clock;
+    end
+
+    assign step = !between_steps;
+
     // Hand link_en and the held codes' check to the control on a step
     // The sequencer loads only on steps and its paths take two cycles, so what
     // it reads from registers that change on any edge is first taken on a step.
+    logic [2:0] handed;
+
+    tx_step_load #(
+        .WIDTH (3)
+    ) hand_on_step (
+        .step    (step),
+        .present ({link_step, held_ready, held_lost}),
+        .next    ({link, held_valid_bit, held_uncorrectable}),
+        .load    (handed)
+    );
+
     always_ff @(posedge ck250 or negedge reset_n) begin
-        if (!reset_n) begin
-            link_step  <= 1'b0;
-            held_ready <= 1'b0;
-        end else if (step) begin
-            link_step  <= link;
-            held_ready <= held_valid_bit && held_parity_ok;
-        end
+        if (!reset_n)
+            {link_step, held_ready, held_lost} <= 3'b000;
+        else
+            {link_step, held_ready, held_lost} <= handed;
     end
 
-    // Advance the control once a word clock, on the edge where a word is loaded
-    assign step = !word_clock;
-
     tx_sequencer #(
-        .WAIT_CODE   (WAIT_CODE),
-        .WAIT_SETTLE (WAIT_SETTLE),
-        .WAIT_WAKE   (WAIT_WAKE)
+        .WAIT_CODE       (WAIT_CODE),
+        .WAIT_COMPARATOR (WAIT_COMPARATOR),
+        .WAIT_SETTLE     (WAIT_SETTLE),
+        .WAIT_WAKE       (WAIT_WAKE)
     ) sequencer (
         .ck250            (ck250),
         .rst_n            (reset_n),
         .step             (step),
         .link             (link_step),
         .held_valid       (held_ready),
+        .held_lost        (held_lost),
         .cal_done         (cal_done),
         .cal_out_of_range (cal_out_of_range),
         .trim_done        (trim_done),
         .trim_range_error (trim_range_error),
+        .trim_swap_error  (trim_swap_error),
         .state            (sequencer_state),
         .restart          (restart),
         .start_cal        (start_cal),
@@ -163,12 +192,14 @@ module tx_logic #(
         .trained          (sending),
         .cal_timeout      (cal_timeout_flag),
         .trim_timeout     (trim_timeout_flag),
-        .range_error      (range_error_flag)
+        .range_error      (range_error_flag),
+        .swap_error       (swap_error_flag)
     );
 
     tx_regs regs (
         .ck250            (ck250),
         .rst_n            (reset_n),
+        .step             (step),
         .store            (store),
         .clear_valid      (clear_valid),
         .store_msb        (trim_msb),
@@ -178,7 +209,7 @@ module tx_logic #(
         .code_lsb         (held_lsb),
         .code_comparator  (held_comparator),
         .valid            (held_valid_bit),
-        .parity_ok        (held_parity_ok)
+        .uncorrectable    (held_uncorrectable)
     );
 
     tx_comp_cal #(
@@ -208,23 +239,48 @@ module tx_logic #(
         .start       (start_trim),
         .run         (trimming),
         .decision    (decision),
+        .calibrated  (cal_trim),
         .code_msb    (trim_msb),
         .code_lsb    (trim_lsb),
         .symbol      (trim_symbol),
         .sel         (trim_sel),
         .neg         (trim_neg),
         .swap        (trim_swap),
+        .comparator  (trim_comparator),
         .comp_clk    (trim_clock),
         .done        (trim_done),
-        .range_error (trim_range_error)
+        .range_error (trim_range_error),
+        .swap_error  (trim_swap_error)
     );
 
     // Hold one symbol outside TRAINED by feeding the data path a constant word.
     // Gray pair {MSB ^ LSB, MSB} gives binary MSB and LSB back.
-    assign held_symbol   = trimming ? trim_symbol : 2'd3;
-    assign symbol_pair   = {held_symbol[1] ^ held_symbol[0], held_symbol[1]};
-    assign datapath_word = sending ? data : {16{symbol_pair}};
-    assign datapath_prbs = sending && prbs_en;
+    assign held_symbol = trimming ? trim_symbol : 2'd3;
+    assign symbol_pair = {held_symbol[1] ^ held_symbol[0], held_symbol[1]};
+
+    // Register the data path's selects
+    // The pair and sending change only on steps and the data path takes a word
+    // only on steps, so a copy taken on the edge between reaches the same word
+    // and the data path reads registers. prbs_en is taken on that edge too, so
+    // a change of it after that edge reaches the data path a word later.
+    logic [1:0] pair_word;
+    logic       sending_word;
+    logic       prbs_word;
+
+    always_ff @(posedge ck250 or negedge reset_n) begin
+        if (!reset_n) begin
+            pair_word    <= 2'b01;
+            sending_word <= 1'b0;
+            prbs_word    <= 1'b0;
+        end else begin
+            pair_word    <= symbol_pair;
+            sending_word <= sending;
+            prbs_word    <= sending && prbs_en;
+        end
+    end
+
+    assign datapath_word = sending_word ? data : {16{pair_word}};
+    assign datapath_prbs = prbs_word;
 
     tx_datapath datapath (
         .ck250      (ck250),
@@ -253,6 +309,7 @@ module tx_logic #(
             cal_timeout  <= 1'b0;
             trim_timeout <= 1'b0;
             range_error  <= 1'b0;
+            swap_error   <= 1'b0;
             state        <= 4'd0;
         end else begin
             driver_en    <= driver_on;
@@ -263,12 +320,13 @@ module tx_logic #(
             comp_neg     <= trimming && trim_neg;
             comp_swap    <= trimming && trim_swap;
             comp_short   <= short_inputs;
-            comp_trim    <= held_codes ? held_comparator : cal_trim;
+            comp_trim    <= held_codes ? held_comparator : trimming ? trim_comparator : cal_trim;
             comp_clk     <= (calibrating && cal_clock) || (trimming && trim_clock);
             trained      <= sending;
             cal_timeout  <= cal_timeout_flag;
             trim_timeout <= trim_timeout_flag;
             range_error  <= range_error_flag;
+            swap_error   <= swap_error_flag;
             state        <= sequencer_state;
         end
     end

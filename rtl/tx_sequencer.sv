@@ -2,19 +2,22 @@
 `timescale 1ps / 1ps
 
 module tx_sequencer #(
-    parameter int WAIT_CODE   = 16,
-    parameter int WAIT_SETTLE = 32,
-    parameter int WAIT_WAKE   = 25
+    parameter int WAIT_CODE       = 10,
+    parameter int WAIT_COMPARATOR = 2,
+    parameter int WAIT_SETTLE     = 32,
+    parameter int WAIT_WAKE       = 25
 ) (
     input  logic       ck250,
     input  logic       rst_n,
     input  logic       step,
     input  logic       link,
     input  logic       held_valid,
+    input  logic       held_lost,
     input  logic       cal_done,
     input  logic       cal_out_of_range,
     input  logic       trim_done,
     input  logic       trim_range_error,
+    input  logic       trim_swap_error,
     output logic [3:0] state,
     output logic       restart,
     output logic       start_cal,
@@ -30,7 +33,8 @@ module tx_sequencer #(
     output logic       trained,
     output logic       cal_timeout,
     output logic       trim_timeout,
-    output logic       range_error
+    output logic       range_error,
+    output logic       swap_error
 );
 
     localparam logic [3:0] OFF        = 4'd0;
@@ -42,16 +46,40 @@ module tx_sequencer #(
     localparam logic [3:0] WAKE       = 4'd6;
     localparam logic [3:0] FAULT      = 4'd7;
 
-    // Calibration and trim limits in word clocks. The trim limit is 80 trials
-    // of W + 3 plus 10 %, counted from the end of calibration.
-    localparam int CAL_LIMIT  = 256;
-    localparam int TRIM_LIMIT = 88 * (WAIT_CODE + 3);
+    // Calibration and trim limits in word clocks
+    // The trim count takes every trial at its longest: three stages of two
+    // signs in two swap states, and four pulls that each run a pair again, are
+    // 20 searches of five bits and a rail trial. The first trial waits Wc + 3,
+    // each other one W + 3, the five symbol changes one more each, and done
+    // reaches the sequencer in two. At W = 10 and Wc = 2 that is 1,559, and
+    // the limit with 10 % on top is 1,715, so reset to a trim time-out stays
+    // under 1,850 word clocks.
+    localparam int CAL_LIMIT    = 256;
+    localparam int TRIM_TRIALS  = 20 * 6;
+    localparam int TRIM_COUNT   = (WAIT_COMPARATOR + 3) + (TRIM_TRIALS - 1) * (WAIT_CODE + 3) + 5 + 2;
+    localparam int TRIM_LIMIT   = (11 * TRIM_COUNT + 9) / 10;
+    localparam int LONGEST_WAIT = (TRIM_LIMIT > CAL_LIMIT) ? TRIM_LIMIT : CAL_LIMIT;
+    localparam int TIMER_BITS   = $clog2(LONGEST_WAIT + 1);
 
-    logic [15:0] timer;
+    // Every time-out must fit the timer
+    if (WAIT_SETTLE > LONGEST_WAIT || WAIT_WAKE > LONGEST_WAIT) begin : check_timer
+        $error("tx_sequencer: a wait is longer than the timer holds");
+    end
+    if (WAIT_SETTLE < 2 || WAIT_WAKE < 2) begin : check_waits
+        $error("tx_sequencer: the settle and wake waits must be at least 2 word clocks");
+    end
+
+    logic [TIMER_BITS-1:0] timer;
+    logic        fresh;
+    logic        settle_ahead;
+    logic        cal_ahead;
+    logic        trim_ahead;
+    logic        wake_ahead;
     logic [3:0]  next_state;
     logic        set_cal_timeout;
     logic        set_trim_timeout;
     logic        set_range_error;
+    logic        set_swap_error;
 
     // Next state
     always_comb begin
@@ -64,6 +92,7 @@ module tx_sequencer #(
         set_cal_timeout  = 1'b0;
         set_trim_timeout = 1'b0;
         set_range_error  = 1'b0;
+        set_swap_error   = 1'b0;
 
         case (state)
             OFF, IDLE: begin
@@ -71,49 +100,59 @@ module tx_sequencer #(
                     next_state = WAKE;
                 end else if (link) begin
                     next_state  = SETTLE;
-                    restart     = step;
-                    clear_valid = step;
+                    restart     = 1'b1;
+                    clear_valid = 1'b1;
                 end
             end
 
             SETTLE: begin
                 if (!link) begin
                     next_state = OFF;
-                end else if (timer == 16'(WAIT_SETTLE - 1)) begin
+                end else if (settle_ahead && !fresh) begin
                     next_state = COMP_CAL;
-                    start_cal  = step;
+                    start_cal  = 1'b1;
                 end
             end
 
             COMP_CAL: begin
                 if (!link) begin
                     next_state = OFF;
-                end else if (cal_out_of_range || timer == 16'(CAL_LIMIT - 1)) begin
+                end else if (cal_out_of_range || (cal_ahead && !fresh)) begin
                     next_state      = FAULT;
                     set_cal_timeout = 1'b1;
                 end else if (cal_done) begin
                     next_state = LEVEL_TRIM;
-                    start_trim = step;
+                    start_trim = 1'b1;
                 end
             end
 
             LEVEL_TRIM: begin
                 if (!link) begin
                     next_state = OFF;
+                end else if (trim_swap_error) begin
+                    next_state     = FAULT;
+                    set_swap_error = 1'b1;
                 end else if (trim_range_error) begin
                     next_state      = FAULT;
                     set_range_error = 1'b1;
-                end else if (timer == 16'(TRIM_LIMIT - 1)) begin
+                end else if (trim_ahead && !fresh) begin
                     next_state       = FAULT;
                     set_trim_timeout = 1'b1;
                 end else if (trim_done) begin
                     next_state = TRAINED;
-                    store      = step;
+                    store      = 1'b1;
                 end
             end
 
+            // Codes lost to a double upset are trained again
             TRAINED: begin
-                if (!link) next_state = IDLE;
+                if (!link) begin
+                    next_state = IDLE;
+                end else if (held_lost) begin
+                    next_state  = SETTLE;
+                    restart     = 1'b1;
+                    clear_valid = 1'b1;
+                end
             end
 
             // A held code that fails its check starts a full training
@@ -122,11 +161,16 @@ module tx_sequencer #(
                     next_state = IDLE;
                 end else if (!held_valid) begin
                     next_state  = SETTLE;
-                    restart     = step;
-                    clear_valid = step;
-                end else if (timer == 16'(WAIT_WAKE - 1)) begin
+                    restart     = 1'b1;
+                    clear_valid = 1'b1;
+                end else if (wake_ahead && !fresh) begin
                     next_state = TRAINED;
                 end
+            end
+
+            // A fault holds until link_en falls
+            FAULT: begin
+                if (!link) next_state = OFF;
             end
 
             default: begin
@@ -135,75 +179,71 @@ module tx_sequencer #(
         endcase
     end
 
-    // State, time in state and flags
-    // Next values
-    logic [3:0]  state_on_step;
-    logic [15:0] timer_on_step;
-    logic        cal_timeout_on_step;
-    logic        trim_timeout_on_step;
-    logic        range_error_on_step;
+    // Time-outs a step ahead
+    // Each flag is set on the step before the timer reaches its time-out less
+    // one, where the decode acts, and fresh is set on a step that changes the
+    // state and clears the timer. The decode reads these registers rather than
+    // a compare, and the flags' next values come from the timer alone.
+    logic changing;
+    logic timer_full;
 
-    // Next values, loaded on a step
-    // The step enable is applied last, so that it reaches each register through
-    // one multiplexer rather than through the next-value logic.
+    assign changing   = next_state != state;
+    assign timer_full = timer == '1;
+
+    function automatic logic ahead_next(input logic full, input logic [TIMER_BITS-1:0] count, input int limit);
+        return !full && count == TIMER_BITS'(limit - 2);
+    endfunction
+
+    // Next values of the state, time in state and flags
+    logic [3:0]            state_on_step;
+    logic [TIMER_BITS-1:0] timer_on_step;
+    logic                  fresh_on_step;
+    logic [3:0]            ahead_on_step;
+    logic                  cal_timeout_on_step;
+    logic                  trim_timeout_on_step;
+    logic                  range_error_on_step;
+    logic                  swap_error_on_step;
+
     always_comb begin
-        state_on_step        = state;
-        timer_on_step        = timer;
+        state_on_step        = next_state;
+        timer_on_step        = changing ? '0 : timer_full ? timer : timer + 1'b1;
+        fresh_on_step        = changing;
+        ahead_on_step        = {ahead_next(timer_full, timer, WAIT_SETTLE),
+                                ahead_next(timer_full, timer, CAL_LIMIT),
+                                ahead_next(timer_full, timer, TRIM_LIMIT),
+                                ahead_next(timer_full, timer, WAIT_WAKE)};
         cal_timeout_on_step  = cal_timeout;
         trim_timeout_on_step = trim_timeout;
         range_error_on_step  = range_error;
+        swap_error_on_step   = swap_error;
 
-        state_on_step = next_state;
-        if (next_state != state) timer_on_step = 16'd0;
-        else if (timer != 16'hffff) timer_on_step = timer + 1'b1;
+        // A new training clears the flags of the last one
+        if (restart) begin
+            cal_timeout_on_step  = 1'b0;
+            trim_timeout_on_step = 1'b0;
+            range_error_on_step  = 1'b0;
+            swap_error_on_step   = 1'b0;
+        end
         if (set_cal_timeout)  cal_timeout_on_step  = 1'b1;
         if (set_trim_timeout) trim_timeout_on_step = 1'b1;
         if (set_range_error)  range_error_on_step  = 1'b1;
+        if (set_swap_error)   swap_error_on_step   = 1'b1;
     end
 
-    always_ff @(posedge ck250 or negedge rst_n) begin
-        if (!rst_n) begin
-            state        <= OFF;
-            timer        <= 16'd0;
-            cal_timeout  <= 1'b0;
-            trim_timeout <= 1'b0;
-            range_error  <= 1'b0;
-        end else if (step) begin
-            state        <= state_on_step;
-            timer        <= timer_on_step;
-            cal_timeout  <= cal_timeout_on_step;
-            trim_timeout <= trim_timeout_on_step;
-            range_error  <= range_error_on_step;
-        end
-    end
-
-    // Decode controls
-    // Each control is registered with the state from its next value, so that
-    // the data path and the output registers, which load on every edge, read
+    // Controls, registered with the state from its next value
+    // The data path and the output registers load on every edge, so they read
     // a register rather than the decode.
-    // Next values
-    logic  driver_on_on_step;
-    logic  comparator_on_on_step;
-    logic  short_inputs_on_step;
-    logic  calibrating_on_step;
-    logic  trimming_on_step;
-    logic  held_codes_on_step;
-    logic  trained_on_step;
+    logic driver_on_on_step;
+    logic comparator_on_on_step;
+    logic short_inputs_on_step;
+    logic calibrating_on_step;
+    logic trimming_on_step;
+    logic held_codes_on_step;
+    logic trained_on_step;
 
-    // Next values, loaded on a step
-    // The step enable is applied last, so that it reaches each register through
-    // one multiplexer rather than through the next-value logic.
     always_comb begin
-        driver_on_on_step     = driver_on;
-        comparator_on_on_step = comparator_on;
-        short_inputs_on_step  = short_inputs;
-        calibrating_on_step   = calibrating;
-        trimming_on_step      = trimming;
-        held_codes_on_step    = held_codes;
-        trained_on_step       = trained;
-
         driver_on_on_step     = next_state == SETTLE || next_state == COMP_CAL || next_state == LEVEL_TRIM
-                      || next_state == TRAINED || next_state == WAKE;
+                             || next_state == TRAINED || next_state == WAKE;
         comparator_on_on_step = next_state == SETTLE || next_state == COMP_CAL || next_state == LEVEL_TRIM;
         short_inputs_on_step  = next_state == SETTLE || next_state == COMP_CAL;
         calibrating_on_step   = next_state == COMP_CAL;
@@ -212,8 +252,37 @@ module tx_sequencer #(
         trained_on_step       = next_state == TRAINED;
     end
 
+    // Load on a step
+    localparam int LOAD_BITS = 4 + TIMER_BITS + 1 + 4 + 4 + 7;
+    logic [LOAD_BITS-1:0] load;
+
+    tx_step_load #(
+        .WIDTH (LOAD_BITS)
+    ) load_on_step (
+        .step    (step),
+        .present ({state, timer, fresh, settle_ahead, cal_ahead, trim_ahead, wake_ahead,
+                   cal_timeout, trim_timeout, range_error, swap_error,
+                   driver_on, comparator_on, short_inputs, calibrating, trimming, held_codes, trained}),
+        .next    ({state_on_step, timer_on_step, fresh_on_step, ahead_on_step,
+                   cal_timeout_on_step, trim_timeout_on_step, range_error_on_step, swap_error_on_step,
+                   driver_on_on_step, comparator_on_on_step, short_inputs_on_step, calibrating_on_step,
+                   trimming_on_step, held_codes_on_step, trained_on_step}),
+        .load    (load)
+    );
+
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
+            state         <= OFF;
+            timer         <= '0;
+            fresh         <= 1'b1;
+            settle_ahead  <= 1'b0;
+            cal_ahead     <= 1'b0;
+            trim_ahead    <= 1'b0;
+            wake_ahead    <= 1'b0;
+            cal_timeout   <= 1'b0;
+            trim_timeout  <= 1'b0;
+            range_error   <= 1'b0;
+            swap_error    <= 1'b0;
             driver_on     <= 1'b0;
             comparator_on <= 1'b0;
             short_inputs  <= 1'b0;
@@ -221,14 +290,10 @@ module tx_sequencer #(
             trimming      <= 1'b0;
             held_codes    <= 1'b0;
             trained       <= 1'b0;
-        end else if (step) begin
-            driver_on     <= driver_on_on_step;
-            comparator_on <= comparator_on_on_step;
-            short_inputs  <= short_inputs_on_step;
-            calibrating   <= calibrating_on_step;
-            trimming      <= trimming_on_step;
-            held_codes    <= held_codes_on_step;
-            trained       <= trained_on_step;
+        end else begin
+            {state, timer, fresh, settle_ahead, cal_ahead, trim_ahead, wake_ahead,
+             cal_timeout, trim_timeout, range_error, swap_error,
+             driver_on, comparator_on, short_inputs, calibrating, trimming, held_codes, trained} <= load;
         end
     end
 

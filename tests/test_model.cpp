@@ -17,6 +17,7 @@
 #include "model/figures_json.hpp"
 #include "model/model.hpp"
 #include "model/transmitter.hpp"
+#include "support/scratch.hpp"
 
 using namespace ribtx4::model;
 using Catch::Approx;
@@ -82,8 +83,10 @@ void add_eye_steps(BlockFigures& figures, int ramp_samples) {
     figures.eye = steps;
 }
 
+// Files in a folder of this run's own, removed when the tests end
 std::string scratch_file(const std::string& name) {
-    return (fs::temp_directory_path() / ("ribtx4_test_model_" + name)).string();
+    static const ribtx4::testing::ScratchFolder folder("ribtx4_test_model");
+    return (folder.path() / name).string();
 }
 
 // Every pair of levels, each level equally often

@@ -3,13 +3,18 @@
 #
 # Usage: tests/logic/check_logic.sh reset|smoke|lint|synth|all [work folder]
 # The reset test prints "reset_unknown_outputs = N". Every check exits non-zero
-# when it fails or cannot run.
+# when it fails or cannot run. Without a work folder the checks make their
+# own and remove it when they end.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 check=${1:-}
-work=${2:-$root/build/logic}
-rtl=(tx_logic.sv tx_sequencer.sv tx_regs.sv tx_comp_cal.sv tx_level_trim.sv tx_level_trim_trial.sv tx_datapath.sv)
+work=${2:-}
+if [ -z "$work" ]; then
+    work=$(mktemp -d "${TMPDIR:-/tmp}/tx_logic_checks.XXXXXX")
+    trap 'rm -rf "$work"' EXIT
+fi
+rtl=(tx_logic.sv tx_sequencer.sv tx_regs.sv tx_comp_cal.sv tx_level_trim.sv tx_level_trim_trial.sv tx_step_load.sv tx_datapath.sv)
 rtl=("${rtl[@]/#/$root/rtl/}")
 
 need() {

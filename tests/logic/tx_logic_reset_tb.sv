@@ -28,9 +28,10 @@ module tx_logic_reset_tb;
     logic        cal_timeout;
     logic        trim_timeout;
     logic        range_error;
+    logic        swap_error;
     logic [3:0]  state;
 
-    logic [46:0] outputs;
+    logic [47:0] outputs;
     int          edges = 0;
     int          unknown_bits = 0;
     int          reported = 0;
@@ -60,7 +61,7 @@ module tx_logic_reset_tb;
 
     assign outputs = {word_clock, msb, lsb, driver_en, trim_m, trim_l, comp_en, comp_sel, comp_neg,
                       comp_swap, comp_short, comp_trim, comp_clk, trained, cal_timeout, trim_timeout,
-                      range_error, state};
+                      range_error, swap_error, state};
 
     // Count unknown output bits at every edge after the first one in reset
     always @(posedge ck250 or negedge ck250) begin

@@ -3,7 +3,7 @@
 
 module tx_logic_smoke_tb;
 
-    parameter int WAIT_CODE       = 16;
+    parameter int WAIT_CODE       = 10;
     parameter int WAIT_COMPARATOR = 2;
     localparam real WORD_PS        = 8000.0;
 
@@ -38,6 +38,7 @@ module tx_logic_smoke_tb;
     logic        cal_timeout;
     logic        trim_timeout;
     logic        range_error;
+    logic        swap_error;
     logic [3:0]  state;
 
     logic [3:0] drop_states[5] = '{SETTLE, COMP_CAL, COMP_CAL, LEVEL_TRIM, LEVEL_TRIM};
@@ -96,12 +97,22 @@ module tx_logic_smoke_tb;
         return (level_v / (analog.load_ohm * current_a) - 0.75) * 62.0;
     endfunction
 
+    // Training meets the taps with the mean size of both signs
+    function automatic real mean_gain();
+        return (1.0 + analog.negative_gain) / 2.0;
+    endfunction
+
     function automatic real ideal_msb();
-        return ideal_code(analog.msb_current_a, (analog.outer_tap_v + analog.inner_tap_v) / 2.0);
+        return ideal_code(analog.msb_current_a, (analog.outer_tap_v + analog.inner_tap_v) / 2.0 / mean_gain());
     endfunction
 
     function automatic real ideal_lsb();
-        return ideal_code(analog.lsb_current_a, (analog.outer_tap_v - analog.inner_tap_v) / 2.0);
+        return ideal_code(analog.lsb_current_a, (analog.outer_tap_v - analog.inner_tap_v) / 2.0 / mean_gain());
+    endfunction
+
+    // Level ratio 3 inner / outer of a code pair, the figure the LSB code is chosen for
+    function automatic real level_ratio(input int code_msb, input int code_lsb);
+        return 3.0 * analog.level(2, code_msb, code_lsb) / analog.level(3, code_msb, code_lsb);
     endfunction
 
     // Reset, then raise link_en
@@ -154,9 +165,9 @@ module tx_logic_smoke_tb;
         reset_and_link();
         run_until(TRAINED, 2500, taken, reached);
         if (!expect_trained) begin
-            check(name, !reached && (range_error || trim_timeout || cal_timeout) && state == FAULT,
-                  $sformatf("state %0d, flags cal %0b trim %0b range %0b, codes %0d %0d", state,
-                            cal_timeout, trim_timeout, range_error, trim_m, trim_l));
+            check(name, !reached && (range_error || trim_timeout || cal_timeout || swap_error) && state == FAULT,
+                  $sformatf("state %0d, flags cal %0b trim %0b range %0b swap %0b, codes %0d %0d", state,
+                            cal_timeout, trim_timeout, range_error, swap_error, trim_m, trim_l));
             return;
         end
         check(name, reached && !cal_timeout && !trim_timeout && !range_error
@@ -208,16 +219,41 @@ module tx_logic_smoke_tb;
         check("wake", reached && taken <= 32 && !saw_settle && trim_m == held_m && trim_l == held_l,
               $sformatf("idle to trained %0d word clocks, codes %0d %0d", taken, trim_m, trim_l));
 
-        // A flipped held code bit trains fully
+        // A flipped held code bit is corrected in place in IDLE
         $display("wake with a flipped code bit");
         link_en = 1'b0;
         run_until(IDLE, 10, taken, reached);
-        dut.regs.code_lsb[2] = ~dut.regs.code_lsb[2];
+        dut.regs.word[12] = ~dut.regs.word[12];
+        repeat (4) @(posedge word_clock);
+        saw_settle = 1'b0;
+        link_en = 1'b1;
+        run_until(TRAINED, 100, taken, reached);
+        check("flipped code", reached && taken <= 32 && !saw_settle && trim_m == held_m && trim_l == held_l,
+              $sformatf("idle to trained %0d word clocks through SETTLE %0b, codes %0d %0d", taken, saw_settle,
+                        trim_m, trim_l));
+
+        // A flipped bit in TRAINED is corrected without leaving it
+        $display("flipped code bit in TRAINED");
+        dut.regs.word[3] = ~dut.regs.word[3];
+        repeat (20) @(posedge word_clock);
+        check("flipped in TRAINED", state == TRAINED && trained && trim_m == held_m && trim_l == held_l
+                                    && dut.regs.word == dut.regs.stored,
+              $sformatf("state %0d, codes %0d %0d", state, trim_m, trim_l));
+
+        // Two flipped bits in IDLE clear the valid bit, so the wake trains fully
+        $display("wake with two flipped code bits");
+        link_en = 1'b0;
+        run_until(IDLE, 10, taken, reached);
+        dut.regs.word[5] = ~dut.regs.word[5];
+        dut.regs.word[17] = ~dut.regs.word[17];
+        repeat (4) @(posedge word_clock);
+        check("valid cleared", !dut.regs.valid && state == IDLE, $sformatf("valid %0b", dut.regs.valid));
         saw_settle = 1'b0;
         link_en = 1'b1;
         run_until(TRAINED, 2500, taken, reached);
-        check("flipped code", reached && saw_settle && near(trim_m, ideal_msb()) && near(trim_l, ideal_lsb()),
-              $sformatf("trained after %0d word clocks through SETTLE %0b, codes %0d %0d", taken, saw_settle, trim_m, trim_l));
+        check("two flipped codes", reached && saw_settle && near(trim_m, ideal_msb()) && near(trim_l, ideal_lsb()),
+              $sformatf("trained after %0d word clocks through SETTLE %0b, codes %0d %0d", taken, saw_settle,
+                        trim_m, trim_l));
 
         // Drop link_en in each training state, then wake
         foreach (drop_states[point]) begin
@@ -257,10 +293,18 @@ module tx_logic_smoke_tb;
               $sformatf("state %0d, comparator code %0d", state, comp_trim));
 
         // Ratio error of the LSB bridge
+        // The LSB code is chosen for the ratio with the common code held, so the
+        // outer level is not trimmed again and only the ratio is judged here.
         $display("LSB ratio error of 8 %%");
         nominal_analog();
         analog.lsb_current_a = 1.8e-3 * 1.08;
-        train_case("ratio error", 1'b1);
+        reset_and_link();
+        run_until(TRAINED, 2500, taken, reached);
+        check("ratio error", reached && !cal_timeout && !trim_timeout && !range_error && !swap_error
+                             && level_ratio(trim_m, trim_l) > 0.988 && level_ratio(trim_m, trim_l) < 1.012,
+              $sformatf("codes %0d %0d, level ratio %.4f, outer level %.1f mV against %.1f mV", trim_m, trim_l,
+                        level_ratio(trim_m, trim_l), 1.0e3 * analog.level(3, trim_m, trim_l),
+                        1.0e3 * analog.outer_tap_v));
 
         // Unequal positive and negative levels
         $display("negative levels 2 %% larger");
@@ -312,6 +356,8 @@ module tx_logic_smoke_tb;
         nominal_analog();
         analog.swap_dead = 1'b1;
         train_case("dead swap", 1'b0);
+        check("dead swap flag", swap_error && !range_error, $sformatf("swap_error %0b, range_error %0b",
+                                                                       swap_error, range_error));
 
         // A lag longer than the wait must spoil the decisions
         $display("driver lag longer than W");
