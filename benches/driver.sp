@@ -1,11 +1,24 @@
 * Output stage enable bench
 
-* supplies and references
+* board supply, package and the IP's decoupling
+* vdd is the board's ideal source, which the output stage reaches through its own supply and
+* ground pins. The empty serializer and comparator domains have their pins too, and tx_decap
+* decouples all three as in tx_lane. This configuration lists the output stage alone, so the
+* deck includes tx_decap.
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+.include package.spice
+.include ../circuits/tx_decap.spice
+xpackage_ser vdd 0 vdd_ser vss_ser bench_package
+xpackage_drv vdd 0 vdd_drv vss_drv bench_package
+xpackage_aux vdd 0 vdd_aux vss_aux bench_package
+xdecap vdd_ser vss_ser vdd_drv vss_drv vdd_aux vss_aux tx_decap
+
+* references
+.include bench_iref.spice
+xiref iref vdd bench_iref
 vtc tc_source 0 0.9
 rtc tc_source tc 1k $ the ladder's centre tap, through about its own resistance
-ctc tc 0 4p $ and its decoupling
+ctc tc vss_drv 4p $ and its decoupling
 
 * enable step at 20 ns, through 50 ohm
 ven en_source 0 pulse(0 {vdd} 20n 50p 50p 1 2)
@@ -37,7 +50,7 @@ rtl0 0 trim_l0 1k
 
 xdut pa_m pb_m na_m nb_m pa_l pb_l na_l nb_l
 + trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
-+ en iref tc padp padn vdd 0 tx_driver
++ en iref tc padp padn vdd_drv vss_drv tx_driver
 
 * pads, channel and floating far end
 cpad_p padp 0 200f

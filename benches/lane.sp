@@ -7,12 +7,23 @@
 .include ../circuits/tx_lane.spice
 .include datapath_cosim.spice
 
-* Supplies, one source for each block's current, bias and references
-vser vdd_ser 0 {vdd}
-vdrv vdd_drv 0 {vdd}
-vaux vdd_aux 0 {vdd}
+* Board supplies and package
+* vser, vdrv and vaux are the board's ideal sources. The serializer with the predrivers, the
+* output stage with its ladder, and the comparator each reach theirs through their own supply
+* and ground pins, and tx_lane carries their decoupling. The data path stands in for the
+* logic, which has its own supply, and is fed ideally.
+vser board_ser 0 {vdd}
+vdrv board_drv 0 {vdd}
+vaux board_aux 0 {vdd}
+.include package.spice
+xpackage_ser board_ser 0 vdd_ser vss_ser bench_package
+xpackage_drv board_drv 0 vdd_drv vss_drv bench_package
+xpackage_aux board_aux 0 vdd_aux vss_aux bench_package
 vlogic vdd_logic 0 {vdd}
-iref vdd_drv iref 100u
+
+* Bias and references
+.include bench_iref.spice
+xiref iref vdd_drv bench_iref
 vref_top ref_top_source 0 1.025
 vref_bot ref_bot_source 0 0.775
 rref_top ref_top_source ref_top 50 $ output impedance of the reference buffer that the bench stands in for
@@ -90,7 +101,7 @@ rcomp_clk comp_clk_source comp_clk 1k
 xlane dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck250 p0 p90 p180 p270
 + trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 en iref
 + ref_top ref_bot comp_en sel neg swap short ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 comp_clk comp_out
-+ padp padn vdd_ser vdd_drv vdd_aux 0 tx_lane
++ padp padn vdd_ser vss_ser vdd_drv vss_drv vdd_aux vss_aux tx_lane
 ccomp_out comp_out 0 5f
 
 * Pads, channel and far end
@@ -108,14 +119,17 @@ rfar farp farn 100
 * because with it the operating point at ff_cold landed at a false 0.35 V common mode after
 * gmin stepping. The co-simulation's code models make ngspice reduce trtol to 1. Keep it
 * there, because with 3 or 7 the far-end edges move by up to 11 ps against a run in 2.5 ps
-* steps, and with 1 by under 4 ps.
-.option klu
+* steps, and with 1 by under 4 ps. With the package in place KLU stopped on a too small time
+* step 0.1 ns into the run at ff_cold, and 1 Tohm from every node to ground (pA) lets it through.
+.option klu rshunt=1e12
 
 .control
 * Transient, written to lane.raw in the run folder
 save v(padp) v(padn) v(farp) v(farn) i(vser) i(vdrv)
++ v(vdd_ser) v(vss_ser) v(vdd_drv) v(vss_drv) v(vdd_aux) v(vss_aux)
 tran 10p $&stop_s
 write lane.raw v(padp) v(padn) v(farp) v(farn) i(vser) i(vdrv)
++ v(vdd_ser) v(vss_ser) v(vdd_drv) v(vss_drv) v(vdd_aux) v(vss_aux)
 rusage time
 .endc
 

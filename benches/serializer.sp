@@ -18,10 +18,19 @@
 .param t_edge = 1n
 .param t_data = {t_edge + tco - 25p}
 
-* Supplies, one source for each block's current
-vser vdd_ser 0 {vdd}
-vpre vdd_pre 0 {vdd}
-vdrv vdd_drv 0 {vdd}
+* Board supplies, package and the IP's decoupling
+* vser and vdrv are the board's ideal sources. The serializer and predrivers reach theirs
+* through one pair of supply and ground pins, the output stage through another, and tx_decap
+* decouples them as in tx_lane.
+* No comparator sits on the third array here, so it joins the output stage's domain. Alone on
+* its package, or tied to the board's source, it stopped KLU at the first time steps at ss_hot
+* and ss_cold.
+vser board_ser 0 {vdd}
+vdrv board_drv 0 {vdd}
+.include package.spice
+xpackage_ser board_ser 0 vdd_ser vss_ser bench_package
+xpackage_drv board_drv 0 vdd_drv vss_drv bench_package
+xdecap vdd_ser vss_ser vdd_drv vss_drv vdd_drv vss_drv tx_decap
 
 * Clocks through 50 ohm
 vck250 ck250_src 0 pulse(0 {vdd} {t_edge} 50p 50p {2n - 50p} 4n)
@@ -75,18 +84,19 @@ rdl7 dl7_src dl7 1k
 
 * Serializer
 xser dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
-+ ck250 p0 p90 p180 p270 qm qmb ql qlb vdd_ser 0 tx_serializer
++ ck250 p0 p90 p180 p270 qm qmb ql qlb vdd_ser vss_ser tx_serializer
 
 * Predrivers, two in parallel on the MSB bridge
-xpre_m0 qm qmb pa_m pb_m na_m nb_m vdd_pre 0 tx_predriver
-xpre_m1 qm qmb pa_m pb_m na_m nb_m vdd_pre 0 tx_predriver
-xpre_l ql qlb pa_l pb_l na_l nb_l vdd_pre 0 tx_predriver
+xpre_m0 qm qmb pa_m pb_m na_m nb_m vdd_ser vss_ser tx_predriver
+xpre_m1 qm qmb pa_m pb_m na_m nb_m vdd_ser vss_ser tx_predriver
+xpre_l ql qlb pa_l pb_l na_l nb_l vdd_ser vss_ser tx_predriver
 
 * Output stage at trim code 16, enabled
 xdrv pa_m pb_m na_m nb_m pa_l pb_l na_l nb_l
-+ vdd_drv 0 0 0 0 vdd_drv 0 0 0 0
-+ vdd_drv iref tc padp padn vdd_drv 0 tx_driver
-iref vdd_drv iref 100u
++ vdd_drv vss_drv vss_drv vss_drv vss_drv vdd_drv vss_drv vss_drv vss_drv vss_drv
++ vdd_drv iref tc padp padn vdd_drv vss_drv tx_driver
+.include bench_iref.spice
+xiref iref vdd_drv bench_iref
 vtc tc 0 0.9
 
 * Pads and differential load
@@ -102,7 +112,7 @@ echo "walking one through 16 inputs, 82 ns"
 tran 1p 82n 0 20p
 
 * Resample on a 1 ps grid
-linearize v(padp) v(padn) v(vdd_ser) v(ck250) v(ck250_src)
+linearize v(padp) v(padn) v(vdd_ser) v(vss_ser) v(vdd_drv) v(vss_drv) v(ck250) v(ck250_src)
 + v(xser.ck) v(xser.ckb) v(xser.p0_buf) v(xser.p90_buf) v(xser.p180_buf) v(xser.p270_buf)
 + v(xser.sm0) v(xser.sm1) v(xser.sm2) v(xser.sm3) v(xser.sl0) v(xser.sl1) v(xser.sl2) v(xser.sl3)
 + v(xser.xmux_m.r2) v(xser.xmux_m.r3) v(xser.xmux_l.r2) v(xser.xmux_l.r3)
@@ -385,6 +395,16 @@ let output_skew_ps = skew * 1e12
 echo "pulse_width_min_ps = $&pulse_width_min_ps"
 echo "pulse_width_max_ps = $&pulse_width_max_ps"
 echo "output_skew_ps = $&output_skew_ps"
+
+* Local supplies inside the package, from the first data bit on
+let ia = floor((t_base + 8e-9 - t_start) / dt)
+let ib = length(time) - 1
+foreach domain ser drv
+  let local = v(vdd_$domain)[$&ia,$&ib] - v(vss_$domain)[$&ia,$&ib]
+  let local_mean = mean(local)
+  let ripple = max(vecmax(local) - local_mean, local_mean - vecmin(local)) * 1e3
+  echo "supply ripple of domain $domain: $&ripple mV"
+end
 .endc
 
 .end

@@ -5,11 +5,22 @@
 * train_levels_msb.raw and train_levels_lsb.raw in the run folder, each a DC sweep of one
 * code (0 to 31, the other code at 16) inside a sweep of the held symbol (0 to 3).
 
-* Supplies, bias and references
-vser vdd_ser 0 {vdd}
-vdrv vdd_drv 0 {vdd}
-vaux vdd_aux 0 {vdd}
-iref vdd_drv iref 100u
+* Board supplies, package and the IP's decoupling
+* vser, vdrv and vaux are the board's ideal sources. The predrivers and the output stage
+* with its ladder each reach theirs through their own supply and ground pins, the comparator's
+* empty domain through a third pair, and tx_decap decouples them as in tx_lane.
+vser board_ser 0 {vdd}
+vdrv board_drv 0 {vdd}
+vaux board_aux 0 {vdd}
+.include package.spice
+xpackage_ser board_ser 0 vdd_ser vss_ser bench_package
+xpackage_drv board_drv 0 vdd_drv vss_drv bench_package
+xpackage_aux board_aux 0 vdd_aux vss_aux bench_package
+xdecap vdd_ser vss_ser vdd_drv vss_drv vdd_aux vss_aux tx_decap
+
+* Bias and references
+.include bench_iref.spice
+xiref iref vdd_drv bench_iref
 vref_top ref_top_source 0 1.025
 vref_bot ref_bot_source 0 0.775
 rref_top ref_top_source ref_top 50 $ output impedance of the reference buffer that the bench stands in for
@@ -31,9 +42,9 @@ rdl dl_source dl 200
 rdlb dlb_source dlb 200
 
 * Predrivers, two on the MSB bridge
-xpredriver_m0 dm dmb pa_m pb_m na_m nb_m vdd_ser 0 tx_predriver
-xpredriver_m1 dm dmb pa_m pb_m na_m nb_m vdd_ser 0 tx_predriver
-xpredriver_l dl dlb pa_l pb_l na_l nb_l vdd_ser 0 tx_predriver
+xpredriver_m0 dm dmb pa_m pb_m na_m nb_m vdd_ser vss_ser tx_predriver
+xpredriver_m1 dm dmb pa_m pb_m na_m nb_m vdd_ser vss_ser tx_predriver
+xpredriver_l dl dlb pa_l pb_l na_l nb_l vdd_ser vss_ser tx_predriver
 
 * Trim bits of the swept codes, through the standard-cell output resistance
 * Half a code is added before each floor, so that a sweep value a rounding error below an
@@ -66,8 +77,8 @@ ren en_source en 1k
 * Output stage and ladder
 xdriver pa_m pb_m na_m nb_m pa_l pb_l na_l nb_l
 + trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
-+ en iref tc padp padn vdd_drv 0 tx_driver
-xladder ref_top ref_bot t1p t3p tc t3n t1n 0 tx_ladder
++ en iref tc padp padn vdd_drv vss_drv tx_driver
+xladder ref_top ref_bot t1p t3p tc t3n t1n vss_drv tx_ladder
 
 * Pads, channel at DC and far end
 * The channel and the comparator are left out of these sweeps, because at DC the channel is

@@ -1,11 +1,22 @@
 * Output stage wake-up and loop bench
 
-* supplies and references
+* board supply, package and the IP's decoupling
+* vdd is the board's ideal source. The predrivers and the output stage each reach it through
+* their own supply and ground pins, the comparator's empty domain has its pins too, and
+* tx_decap decouples all three as in tx_lane.
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+.include package.spice
+xpackage_ser vdd 0 vdd_ser vss_ser bench_package
+xpackage_drv vdd 0 vdd_drv vss_drv bench_package
+xpackage_aux vdd 0 vdd_aux vss_aux bench_package
+xdecap vdd_ser vss_ser vdd_drv vss_drv vdd_aux vss_aux tx_decap
+
+* references
+.include bench_iref.spice
+xiref iref vdd bench_iref
 vref_top ref_top 0 dc 1.025 ac 1
 vref_bot ref_bot 0 dc 0.775 ac 1
-xladder ref_top ref_bot t1p t3p tc t3n t1n 0 tx_ladder
+xladder ref_top ref_bot t1p t3p tc t3n t1n vss_drv tx_ladder
 
 * enable step at 20 ns, through 50 ohm
 ven en_src 0 dc 0 pulse(0 {vdd} 20n 50p 50p 1 2)
@@ -18,14 +29,14 @@ rdata d_src d 50
 rdata_b db_src db 50
 
 * predrivers, two on the MSB bridge
-xpredriver_m0 d db pa_m pb_m na_m nb_m vdd 0 tx_predriver
-xpredriver_m1 d db pa_m pb_m na_m nb_m vdd 0 tx_predriver
-xpredriver_l d db pa_l pb_l na_l nb_l vdd 0 tx_predriver
+xpredriver_m0 d db pa_m pb_m na_m nb_m vdd_ser vss_ser tx_predriver
+xpredriver_m1 d db pa_m pb_m na_m nb_m vdd_ser vss_ser tx_predriver
+xpredriver_l d db pa_l pb_l na_l nb_l vdd_ser vss_ser tx_predriver
 
 * output stage at code 10 on both bridges, near the trained codes
 xdut pa_m pb_m na_m nb_m pa_l pb_l na_l nb_l
 + 0 vdd 0 vdd 0 0 vdd 0 vdd 0
-+ en iref tc padp padn vdd 0 tx_driver
++ en iref tc padp padn vdd_drv vss_drv tx_driver
 
 * pads, channel and floating far end
 cpad_p padp 0 200f
@@ -72,6 +83,24 @@ foreach node top_m tail_m top_l tail_l
 end
 let switch_excursion_mv = excursion*1e3
 echo "switch_excursion_mv = $&switch_excursion_mv"
+
+* local supplies while toggling, inside the package
+let local_ser = v(vdd_ser) - v(vss_ser)
+let local_drv = v(vdd_drv) - v(vss_drv)
+meas tran ser_mean avg local_ser from=300n to=312n
+meas tran ser_max max local_ser from=300n to=312n
+meas tran ser_min min local_ser from=300n to=312n
+meas tran drv_mean avg local_drv from=300n to=312n
+meas tran drv_max max local_drv from=300n to=312n
+meas tran drv_min min local_drv from=300n to=312n
+meas tran ground_max max v(vss_drv) from=300n to=312n
+meas tran ground_min min v(vss_drv) from=300n to=312n
+let supply_ripple_ser_mv = max(ser_max - ser_mean, ser_mean - ser_min)*1e3
+let supply_ripple_drv_mv = max(drv_max - drv_mean, drv_mean - drv_min)*1e3
+let ground_bounce_drv_mv = max(ground_max, -ground_min)*1e3
+echo "supply_ripple_ser_mv = $&supply_ripple_ser_mv"
+echo "supply_ripple_drv_mv = $&supply_ripple_drv_mv"
+echo "ground_bounce_drv_mv = $&ground_bounce_drv_mv"
 
 * loop gain from the closed-loop tap response
 * The amplifier compares tc with the centre tap and nothing else enters the loop from tc, so

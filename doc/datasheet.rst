@@ -85,9 +85,10 @@ tx_logic
    * - trained
      - out
      - codes applied and data flowing
-   * - cal_timeout, trim_timeout, range_error
+   * - cal_timeout, trim_timeout, range_error, swap_error
      - out
-     - training flags, held until reset
+     - training flags, held until reset; swap_error marks a comparator whose
+       two swap states stay more than 12 codes apart (a dead swap)
    * - state[3:0]
      - out
      - OFF 0, SETTLE 1, COMP_CAL 2, LEVEL_TRIM 3, TRAINED 4, IDLE 5, WAKE 6, FAULT 7
@@ -119,7 +120,7 @@ tx_lane
      - comparator decision to tx_logic
    * - iref
      - in
-     - 100 µA reference current into the output stage's bias
+     - reference current into the output stage's bias, 96 µA R(tt, 27 °C)/R(corner, temperature) ±10 % (see Reference current)
    * - ref_top, ref_bot
      - in
      - ladder references, 1.025 and 0.775 V from a buffer of about 50 Ω, setting the 500 mVppd outer swing at the near-end pads and tc at 0.9 V
@@ -129,6 +130,29 @@ tx_lane
    * - vdd_ser, vdd_drv, vdd_aux, vss
      - supply
      - 1.8 V for the serializer and predrivers, the output stage and the comparator, and ground
+
+Reference current
+~~~~~~~~~~~~~~~~~
+
+The output stage's currents are mirrored from iref, so the swing is iref times
+the load. iref must follow the termination's resistor, a res_generic_po, as a
+bandgap voltage across an on-chip res_generic_po gives it: 96 µA at tt and
+27 °C, scaled by R(tt, 27 °C)/R(corner, temperature) of that resistor (75.8,
+88.6, 96 and 117.7 µA at ss_hot, ss_cold, tt and ff_cold), within ±10 %. The
+benches make it from a bench voltage over a res_generic_po of the
+termination's own size (``benches/bench_iref.spice``). 96 µA rather than
+100 µA centres the window: the far end's 100 Ω does not follow the resistor,
+so the untrimmed swing still rises at ff_cold and falls at ss_hot, and with
+the reference at 90 and 110 % of its value the training must keep codes 3 to
+28 (rows training_flags_iref, rlm_iref and far_swing_iref, bench train at
+ss_hot and ff_cold).
+
+The ladder references ref_top and ref_bot set the trimmed swing directly: an
+error of 1 % in their difference moves the near-end outer swing by 1 %, and an
+error in their mean moves tc and the common mode. The sign-off benches hold
+them at 1.025 and 0.775 V through 50 Ω. They must come from the same bandgap,
+within ±1 % of their difference, so that the far-end swing keeps its margin
+over 450 mVppd.
 
 Operation
 ---------
@@ -140,29 +164,42 @@ With link_en high after reset, the sequencer enables the output stage
 (SETTLE, 32 word clocks), calibrates the comparator's offset with its inputs
 on the centre tap (COMP_CAL), and trims the levels (LEVEL_TRIM). The level
 trim holds one symbol at the pads and finds one code for both bridges against
-the outer taps, then the LSB code against the inner taps, each by four
-successive approximations (positive and negative level, each with the
-comparator's inputs straight and swapped), keeping the rounded-up mean of the
-four trip codes, and then tracks both once. Because the comparator's own
-offset moves the two swap states' trip codes in opposite directions, it
-cancels in their mean. The logic waits W = 16 word clocks after a driver code
-change and Wc = 2 after a comparator control change before each decision.
-trained rises in TRAINED, and the data (or PRBS7) flows from the next word.
+the outer taps by four successive approximations (positive and negative
+level, each with the comparator's inputs straight and swapped), keeping the
+rounded-up mean of the four trip codes. With that code held it finds the LSB
+code's trips against the inner taps and against the outer taps, and keeps
+round((3 x_i + x_o)/4) of the two mean trips, which sets the inner level to a
+third of the outer level as it stands, so the level-mismatch ratio is trimmed
+directly. Because the comparator's own offset moves the two swap states' trip
+codes in opposite directions, it cancels in their mean. The logic waits
+W = 10 word clocks after a driver code change and Wc = 2 after a comparator
+control change before each decision. trained rises in TRAINED, and the data
+(or PRBS7) flows from the next word.
 
-A calibration whose offset lies beyond the trim range ends in cal_timeout, a
-search whose trip lies outside codes 0 to 31 in range_error, and a level trim
-longer than 88 (W + 3) word clocks (1,672 at W = 16) in trim_timeout. Each
-flag holds the sequencer in FAULT until reset.
+Where a pair's trips lie beyond a rail, the comparator trim is moved by 8
+steps for that tap and the pair runs again, at most four times. A calibration
+whose offset lies beyond the trim range ends in cal_timeout, a search whose
+trip stays outside codes 0 to 31 in range_error, two swap states that stay
+more than 12 codes apart in swap_error, and a level trim longer than 1,715
+word clocks (the count with every trial at its maximum plus 10 %) in
+trim_timeout. Each flag holds the sequencer in FAULT until reset.
 
 Idle and wake
 ~~~~~~~~~~~~~
 
 link_en low in TRAINED puts the lane into IDLE with the output stage off and
-the trained codes held with a valid bit and a parity bit. link_en high again
-wakes it (WAKE): with valid codes and good parity they are applied with the
-enable and trained rises 25 word clocks later, 28 word clocks from link_en in
-all; otherwise the lane trains fully. link_en low before TRAINED returns to
-OFF and clears the valid bit, so half-trained codes are never woken.
+the trained codes held. link_en high again wakes it (WAKE): with valid codes
+they are applied with the enable and trained rises 25 word clocks later, 28
+word clocks from link_en in all; otherwise the lane trains fully. link_en low
+before TRAINED returns to OFF and clears the valid bit, so half-trained codes
+are never woken.
+
+The held codes and the valid bit are one 22-bit SECDED word, checked on every
+word-clock step in TRAINED and IDLE. A single upset, such as a single-event
+upset in orbit, is corrected in place on the second step after it, so a
+flipped bit reaches the trim outputs for at most 4 CK250 cycles and traffic
+goes on. A double upset clears the valid bit in IDLE, so the next wake trains
+fully, and starts a full training in TRAINED.
 
 PRBS
 ~~~~
@@ -190,18 +227,15 @@ Logic
 
 tx_logic goes through the stock OpenROAD flow on sky130hd (``make flow``,
 ``flow/tx_logic.sh``) with 5 % derates on cells and nets. sky130_fd_sc_hd's
-Liberty covers 1.60 V at 100 and -40 °C and 1.95 V at -40 and 100 °C. By the
-Liberty's own delay tables (inv_2, nand2_1, buf_2, clkbuf_16 and dfrtp_1,
-middle of each table, the voltage interpolated between 1.60 and 1.76 V), a
-cell at the lane's lowest supply of 1.71 V is 24 to 41 % faster than at
-1.60 V. At 1.60 V the -40 °C Liberty is up to 24 % slower than the 100 °C one,
-so at 1.71 V and -50 °C a cell is still 10 to 23 % faster than
-ss_100C_1v60, and from 100 to 125 °C it slows by at most 0.1 %. The flow
-therefore repairs and judges the slow corner at ss_100C_1v60, and prints
-ss_n40C_1v60 beside it. 1.95 V is 3.7 to 5.5 % faster than the highest supply
-of 1.89 V, while -50 °C speeds the registers by at most 0.4 % over -40 °C and
-125 °C the gates by at most 2.4 % over 100 °C, so ff_n40C_1v95 and
-ff_100C_1v95, both judged, stand for 1.89 V at both ends.
+Liberty covers 1.60 V at 100 and -40 °C and 1.95 V at -40 and 100 °C only. No
+Liberty lies at the lane's lowest supply of 1.71 V and -50 °C, so the flow
+repairs and judges both 1.60 V files, each of which bounds its end of the
+temperature range at 1.71 V, and both 1.95 V files for the highest supply of
+1.89 V at either end. The script's header gives the Liberty comparisons behind
+this. The comparator's decision passes two synchroniser registers, and every
+path from the second one to the registers that hold the decision is timed in
+one cycle, so a decision that resolves as late as the comparator's slowest
+(a 0.1 mV input at ss_cold) is still timed.
 
 .. list-table::
    :header-rows: 1

@@ -230,8 +230,44 @@ Trim span narrow at ss_cold
   The offset at code 16 spreads with a sigma of about 8.4 mV on the mismatch
   samples at tt, while the trim spans about plus or minus 18 mV at ss_cold
   (24 mV at tt). A part beyond about two sigma would end calibration in
-  cal_timeout at ss_cold. Mismatch samples run at tt only, so no row sees it,
-  and no fix is made. A larger preamplifier pair would narrow the spread.
+  cal_timeout at ss_cold, and mismatch samples ran at tt only, so no row saw
+  it. Rows comparator_trim_reach, comparator_offset_sigma and
+  comparator_offset_trimmed_cold now hold the reach at every corner and the
+  samples at the cold corners.
+
+  The preamplifier pair is now nfet_01v8 w=20 l=0.5 (10 um2 a device, a
+  Pelgrom figure of about 1.5 mV for the pair), behind 102 fF sampling
+  capacitors, with the StrongARM pair at w=6 l=0.2 and a trim sink of w=0.9
+  l=2. The shorted-input offsets at codes 0 and 31 reach 28.25 mV at ss_cold,
+  and the offset at code 16 spreads with a sigma of 3.57 mV on the 16 samples
+  at tt (3.09 on 8 at ss_cold, 3.84 on 8 at ff_cold).
+
+Trim too wide at three bias units
+  A trim sink of three bias units with 7.1 by 7.1 um sampling capacitors
+  reached 53.75 and 51.25 mV at tt, and a sink of w=1.25 reached 63.75 mV at
+  ss_hot, the edge of the shorted-input search's plus or minus 64 mV, so the
+  bench gave no figure. The sink is w=0.9 l=2, 28 to 42 mV over the corners.
+
+Sampling capacitors too large for the pad path
+  With 150 fF sampling capacitors and 6 um plate-switch PMOS the pad path had
+  not settled when the latch fired at ss_cold: the mean trip was 1.41 mV off at
+  every tap and the common-mode gain -0.179/V. The capacitors are 102 fF and the
+  plate-switch PMOS 12 um, since its well moved from the pad side to vdd and
+  its body effect grew.
+
+Release switch too small for the larger gate node
+  With 102 fF sampling capacitors the 4 um release switch left the reference
+  paths unsettled in the bench's 9 ns window at ss_cold. It is 12 um with a
+  6 um dummy, and the window is 12 ns against a 10 ns wait.
+
+Inner taps slower than half of Wc
+  With the larger sampling capacitors the inner path took 8.39 ns at ss_cold
+  to come within 0.1 mV, more than half of Wc (16 ns). Wider tap switches
+  (w=64) gave 8.56 ns, and a pulse joining the plates to the centre tap after
+  each clock gave 8.49 ns for the inner path but slowed the outer one to 5.97,
+  so neither is kept. The ladder's units are now 0.5 kOhm (w=2.82 l=3.2), which
+  halves each tap's recovery time constant: 6.5 ns at ss_cold and 5.6 ns at
+  ss_hot.
 
 Comparator control-block comparison
   A ``>`` inside a control-block ``let`` is output redirection in ngspice, so
@@ -408,6 +444,22 @@ Swap-high decisions stuck after a comparator revision
 Training trials capped at 5 ps steps
   A print step of 5 ps also capped the internal step, and one decision took 18
   s. The trials use a 50 ps step, with the same decisions, in 4.7 s.
+
+Reference current
+-----------------
+
+No code for a reference 10 % high at ff_cold
+  With iref at 100 uA R(tt, 27 C)/R(corner, temperature), the resistor being
+  the termination's own res_generic_po, bench train trained to codes 5 and 5
+  at ff_cold, and with iref 10 % high it ended in range_error at codes 1 and 0
+  (far-end swing 472.8 mVppd, ratio 0.971), while ss_hot with iref 10 % low
+  trained to 25 and 24. The far end's 100 Ohm does not follow the resistor, so
+  the untrimmed swing still rises about 10 % at ff_cold and falls about 11 % at
+  ss_hot, and 100 uA sat about two codes low in the window. The stated value is
+  96 uA R(tt, 27 C)/R(corner, temperature): with it ff_cold at 110 % trained to
+  3 and 3 and ss_hot at 90 % to 28 and 28, each 3 codes from a rail. These
+  were single train runs on the logic with W = 10 before the package was
+  added.
 
 Training
 --------

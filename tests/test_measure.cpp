@@ -465,6 +465,57 @@ TEST_CASE("measure energy_pj_per_bit: constant and pulsed currents", "[measure]"
     CHECK_THROWS_AS(energy_pj_per_bit({0.0, 0.0}, {1e-3, 1e-3}, 1.8, 0.0, 1e-9, 40), std::invalid_argument);
 }
 
+TEST_CASE("measure supply_ripple: sine less a common ground bounce", "[measure]") {
+    // Supply 1.8 V + 40 mV and ground 15 mV of the same sine: the local supply moves 25 mV
+    std::vector<double> time, supply, ground;
+    const double period = 10e-9;
+    for (int i = 0; i <= 4000; ++i) {
+        const double t = i * 1e-11;
+        const double wave = std::sin(2 * M_PI * t / period);
+        time.push_back(t);
+        supply.push_back(1.8 + 0.040 * wave);
+        ground.push_back(0.015 * wave);
+    }
+    const double ripple = supply_ripple(time, supply, ground, 5e-9, 35e-9);
+    std::cout << "measure supply ripple: sine " << 1e3 * ripple << " mV" << std::endl;
+    CHECK(ripple == Approx(0.025).epsilon(1e-3));
+
+    // A ground with the opposite sign adds to the supply's move
+    for (auto& volts : ground)
+        volts = -volts;
+    CHECK(supply_ripple(time, supply, ground, 5e-9, 35e-9) == Approx(0.055).epsilon(1e-3));
+}
+
+TEST_CASE("measure supply_ripple: the larger of a dip and a peak, in both orders", "[measure]") {
+    // 1.7 V with a 0.2 ns triangle of -60 mV at 2 ns and of +20 mV at 6 ns, over 10 ns, and swapped
+    const std::vector<double> time{0.0, 1.9e-9, 2e-9, 2.1e-9, 5.9e-9, 6e-9, 6.1e-9, 10e-9, 12e-9, 12.1e-9, 12.2e-9};
+    const std::vector<double> ground(time.size(), 0.0);
+    const std::vector<double> dip_first{1.7, 1.7, 1.64, 1.7, 1.7, 1.72, 1.7, 1.7, 1.7, 1.9, 1.7};
+    const std::vector<double> peak_first{1.7, 1.7, 1.76, 1.7, 1.7, 1.68, 1.7, 1.7, 1.7, 1.9, 1.7};
+    const double dip_mean = 1.7 + (-0.06 + 0.02) * 0.1e-9 / 10e-9;
+    const double peak_mean = 1.7 + (0.06 - 0.02) * 0.1e-9 / 10e-9;
+    CHECK(supply_ripple(time, dip_first, ground, 0.0, 10e-9) == Approx(dip_mean - 1.64).epsilon(1e-9));
+    CHECK(supply_ripple(time, peak_first, ground, 0.0, 10e-9) == Approx(1.76 - peak_mean).epsilon(1e-9));
+
+    // The 200 mV spike at 12.1 ns lies outside the window and counts only inside a longer one
+    CHECK(supply_ripple(time, dip_first, ground, 0.0, 10e-9) < 0.07);
+    CHECK(supply_ripple(time, dip_first, ground, 0.0, 12.2e-9) > 0.19);
+}
+
+TEST_CASE("measure supply_ripple: missing or garbled input throws", "[measure]") {
+    const std::vector<double> time{0.0, 1e-9, 2e-9};
+    const std::vector<double> supply{1.8, 1.79, 1.8};
+    const std::vector<double> ground{0.0, 0.01, 0.0};
+    CHECK(supply_ripple(time, supply, ground, 0.0, 2e-9) > 0);
+    CHECK_THROWS_AS(supply_ripple({}, {}, {}, 0.0, 1e-9), std::invalid_argument);
+    CHECK_THROWS_AS(supply_ripple(time, supply, {}, 0.0, 2e-9), std::invalid_argument);
+    CHECK_THROWS_AS(supply_ripple(time, supply, {0.0, 0.0}, 0.0, 2e-9), std::invalid_argument);
+    CHECK_THROWS_AS(supply_ripple(time, {1.8, NAN, 1.8}, ground, 0.0, 2e-9), std::invalid_argument);
+    CHECK_THROWS_AS(supply_ripple({0.0, 2e-9, 1e-9}, supply, ground, 0.0, 1e-9), std::invalid_argument);
+    CHECK_THROWS_AS(supply_ripple(time, supply, ground, 0.0, 3e-9), std::invalid_argument);
+    CHECK_THROWS_AS(supply_ripple(time, supply, ground, 1e-9, 1e-9), std::invalid_argument);
+}
+
 TEST_CASE("measure Prbs7: first bits and period", "[measure]") {
     // Trace from seed 1111111 (bit 6 down to bit 0), new bit = bit 6 xor bit 5:
     //   steps 1-6 shift in 0 (1111110 ... 1000000), step 7 shifts in 1 (0000001),

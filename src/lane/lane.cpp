@@ -162,7 +162,8 @@ LaneFigures analyse_lane(Simulator& simulator, const Corner& corner, const std::
     figures.vcm_min_v = *std::min_element(common.begin(), common.end());
     figures.vcm_max_v = *std::max_element(common.begin(), common.end());
 
-    // Supply energy of serializer, predrivers and output stage; ngspice's source current flows into its + terminal
+    // Supply energy of serializer, predrivers and output stage through their package pins
+    // ngspice's source current flows into its + terminal.
     const double stop = first + symbols * ui;
     std::vector<double> serializer(current_of(plot, "vser")), driver(current_of(plot, "vdrv"));
     for (auto& current : serializer)
@@ -171,6 +172,17 @@ LaneFigures analyse_lane(Simulator& simulator, const Corner& corner, const std::
         current = -current;
     figures.energy_pj_per_bit = energy_pj_per_bit(time, serializer, corner.vdd, first, stop, 2.0 * symbols) +
                                 energy_pj_per_bit(time, driver, corner.vdd, first, stop, 2.0 * symbols);
+
+    // Local supply of each domain, vdd - vss at its blocks inside the package
+    for (const char* domain : {"ser", "drv", "aux"}) {
+        const std::string name(domain);
+        const double ripple = supply_ripple(time, plot.vector("v(vdd_" + name + ")"), plot.vector("v(vss_" + name + ")"),
+                                            first, stop);
+        std::ostringstream said;
+        said << "supply ripple of domain " << name << ": " << 1e3 * ripple << " mV";
+        simulator.say(said.str());
+        figures.supply_ripple_mv = std::max(figures.supply_ripple_mv, 1e3 * ripple);
+    }
 
     // Folded far-end waveform for the eye plot, two UI wide
     std::ofstream eye_data(corner.folder + "/eye.dat");

@@ -17,6 +17,7 @@ struct LaneFigures {
     double vcm_min_v = 0;
     double vcm_max_v = 0;
     double energy_pj_per_bit = 0;
+    double supply_ripple_mv = 0;  // worst domain's local supply from its mean
     double cpu_seconds_per_bit = 0;
     double sampling_phase_ui = 0;
     std::vector<int> symbols;  // levels sent in the analysis window, from window 0 on

@@ -48,13 +48,15 @@ int main(int argc, char** argv)
     try {
         const Corner corner = corner_from_environment();
         std::cout << "ribtx4 " << mode << ": corner " << corner.name
-                  << (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed) << "\n";
+                  << (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed) << ", iref "
+                  << 100 * corner.iref_scale << " % of its stated value\n";
         Simulator simulator(corner, mode);
 
         // Characterise the blocks at this corner
         model::BlockFigures figures;
         figures.source = corner.source + ", bench " + mode + " at " + corner.name +
-                         (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed);
+                         (corner.seed.empty() ? std::string() : ", mismatch sample " + corner.seed) +
+                         (corner.iref_scale == 1 ? std::string() : ", iref scaled by " + spice_number(corner.iref_scale));
         figures.corner = corner.name;
         figures.word_clock_s = word_clock_s;
         // Run the characterisation decks side by side, each ngspice on one thread
@@ -108,6 +110,7 @@ int main(int argc, char** argv)
                   << "cal_timeout = " << trained.cal_timeout << "\n"
                   << "trim_timeout = " << trained.trim_timeout << "\n"
                   << "range_error = " << trained.range_error << "\n"
+                  << "swap_error = " << trained.swap_error << "\n"
                   << "model_flags = " << trained.model_flags << "\n"
                   << "code_msb = " << codes.msb << "\n"
                   << "code_lsb = " << codes.lsb << "\n"
@@ -165,6 +168,7 @@ int main(int argc, char** argv)
                   << "vcm_min_v = " << lane.vcm_min_v << "\n"
                   << "vcm_max_v = " << lane.vcm_max_v << "\n"
                   << "energy_pj_per_bit = " << lane.energy_pj_per_bit << "\n"
+                  << "supply_ripple_mv = " << lane.supply_ripple_mv << "\n"
                   << "cpu_seconds_per_bit = " << lane.cpu_seconds_per_bit << "\n";
 
         std::cout << "lane: model eye on the same " << lane.symbols.size() << " symbols\n";

@@ -340,6 +340,33 @@ std::vector<double> symbol_averaged_common_mode(const std::vector<double>& time,
     return average;
 }
 
+double supply_ripple(const std::vector<double>& time, const std::vector<double>& supply,
+                     const std::vector<double>& ground, double start, double stop) {
+    check_waveform(time, supply, "supply_ripple");
+    check_waveform(time, ground, "supply_ripple");
+    if (!(stop > start)) {
+        throw std::invalid_argument("supply_ripple: stop must follow start");
+    }
+    check_window(time, start, stop, "supply_ripple");
+
+    // Local supply and its mean over the window
+    std::vector<double> local(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        local[i] = supply[i] - ground[i];
+    }
+    const double mean = integrate(time, local, start, stop) / (stop - start);
+
+    // Largest deviation, at the window's ends and at every sample inside it
+    double ripple = std::max(std::abs(interpolate(time, local, start) - mean),
+                             std::abs(interpolate(time, local, stop) - mean));
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] > start && time[i] < stop) {
+            ripple = std::max(ripple, std::abs(local[i] - mean));
+        }
+    }
+    return ripple;
+}
+
 double energy_pj_per_bit(const std::vector<double>& time, const std::vector<double>& supply_current,
                          double supply_volts, double start, double stop, double bits) {
     check_waveform(time, supply_current, "energy_pj_per_bit");

@@ -67,6 +67,13 @@ std::vector<double> symbol_averaged_common_mode(const std::vector<double>& time,
 double energy_pj_per_bit(const std::vector<double>& time, const std::vector<double>& supply_current,
                          double supply_volts, double start, double stop, double bits);
 
+// Supply ripple in volts: the largest deviation of a block's local supply
+// (supply - ground, both at the block) from its mean between start and stop,
+// above or below. A missing, mismatched or non-finite waveform, or a window
+// outside it, throws std::invalid_argument.
+double supply_ripple(const std::vector<double>& time, const std::vector<double>& supply,
+                     const std::vector<double>& ground, double start, double stop);
+
 // PRBS7 (x^7 + x^6 + 1). The state holds the last seven bits; next() returns
 // the new bit, bit 6 of the state xor bit 5, shifted in at the bottom.
 class Prbs7 {

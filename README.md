@@ -89,7 +89,7 @@ You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models,
 
 | Command | What it does |
 |---|---|
-| `make lane` | checks the tools (and installs gnuplot where it can), trains the logic on the model at the typical corner, runs the transistor lane with PRBS7 through the channel while showing the lane program's progress, prints the figures and writes `doc/eye_tt.png`; rows are judged by `make check` |
+| `make lane` | checks the tools (and installs gnuplot where it can), trains the logic on the model at the typical corner, runs the transistor lane with PRBS7 through the channel while showing the lane program's progress, prints the figures and writes its eye plot to `build/lane/eye_tt.png`; rows are judged by `make check` |
 | `make check` | builds everything, runs the C++ tests, then `signoff run` on each configuration in `signoff/` (CI runs this) |
 | `make layout extract` | draws tx_driver in Magic into `build/layout/tx_driver.gds`, and extracts it with its fingers merged into `build/layout/tx_driver_extracted.spice` (`make check` does both) |
 | `make layout-plot` | draws `doc/tx_driver_layout.png` from the GDS |
@@ -123,31 +123,34 @@ tx_logic (rtl/) holds the data path, the sequencer, the register block, the comp
 | comp_trim[4:0] | out | comparator offset trim |
 | comp_clk | out | comparator clock, high for one word clock a decision |
 | trained | out | codes applied and data flowing |
-| cal_timeout, trim_timeout, range_error | out | training flags, held until reset |
+| cal_timeout, trim_timeout, range_error, swap_error | out | training flags, held until reset (swap_error: the two swap states' trips stay more than 12 codes apart after the comparator-trim pulls) |
 | state[3:0] | out | OFF 0, SETTLE 1, COMP_CAL 2, LEVEL_TRIM 3, TRAINED 4, IDLE 5, WAKE 6, FAULT 7 |
 
 | Parameter | Value | Meaning |
 |---|---|---|
-| WAIT_CODE (W) | 16 | word clocks after a driver code change before a decision |
+| WAIT_CODE (W) | 10 | word clocks after a driver code change before a decision, twice the slowest code-step settling |
 | WAIT_COMPARATOR (Wc) | 2 | word clocks after a swap, sel, neg, short or trim change alone |
 | WAIT_SETTLE | 32 | word clocks after the enable in a full training |
 | WAIT_WAKE | 25 | word clocks from wake with valid held codes to trained |
 
-Training runs in this order. The comparator trim is found by successive approximation with the inputs shorted, with a majority of three decisions at a rail and at the code beside it to tell an offset beyond the trim range (cal_timeout). One code on both bridges is then found against the outer taps by four successive approximations (+3 and -3 with neg, each with swap low and high), and the rounded-up mean of their trip codes is kept. The LSB code is found the same way against the inner taps, and one tracking pass refines the common code and then the LSB code. A search whose trip lies outside 0 to 31 raises range_error, and the trim time-out is 88 (W + 3) word clocks (trim_timeout). Because the comparator's own offset moves the two swap states' trip codes in opposite directions, it cancels in their mean.
+Training runs in this order. The comparator trim is found by successive approximation with the inputs shorted, with a majority of three decisions at a rail and at the code beside it to tell an offset beyond the trim range (cal_timeout). One code on both bridges is then found against the outer taps by four successive approximations (+3 and -3 with neg, each with swap low and high), and the rounded-up mean of their trip codes is kept. With that common code held, the LSB code's trips are found against the inner taps (x_i) and against the outer taps (x_o), each the mean of both signs and both swap states, and the LSB code kept is round((3 x_i + x_o)/4), which puts the inner level at a third of the outer level as it stands. No common-code move follows, so the ratio is never traded back. Because the comparator's own offset moves the two swap states' trip codes in opposite directions, it cancels in their mean.
 
-The trained codes are held with a valid bit and a parity bit. The valid bit is set only on entering TRAINED and cleared on reset and on every entry to SETTLE, and link_en falling before TRAINED returns to OFF, so half-trained codes are never woken. A wake with valid codes and good parity applies them with the enable and asserts trained after WAIT_WAKE word clocks; otherwise it trains fully.
+Where a pair's trips lie beyond a rail, the comparator trim is moved by 8 steps for that tap, which pulls the two states' trips toward each other and still cancels in the mean, and the pair runs again (at most four pulls). Trips still beyond a rail after a pull raise range_error, or swap_error when the two states stay more than 12 codes apart (a dead swap). The trim time-out is 1,715 word clocks (trim_timeout): the training count with every trial at its maximum, 1,559 word clocks after calibration at W = 10, plus 10 %.
+
+The trained codes and the valid bit are held as a 22-bit SECDED word (16 data bits and 6 check bits), checked on every word-clock step in TRAINED and IDLE. A single upset is corrected in place on the second step after it, so a flipped bit can reach the trim outputs for at most 4 CK250 cycles, and traffic goes on. A double upset clears the valid bit in IDLE, so the next wake trains fully, and starts a full training in TRAINED. The valid bit is set only on entering TRAINED and cleared on reset and on every entry to SETTLE, and link_en falling before TRAINED returns to OFF, so half-trained codes are never woken. A wake with valid codes applies them with the enable and asserts trained after WAIT_WAKE word clocks; otherwise it trains fully.
 
 ## Logic flow
 
-`flow/tx_logic.sh` takes rtl/ through OpenROAD-flow-scripts as installed in `$FLOW_HOME` (platform sky130hd, `flow/config.mk`, no edit of the flow), with CORNERS = slow fast, ss_100C_1v60 and ff_n40C_1v95 from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`, and 5 % derates on cells and nets in `flow/tx_logic.sdc`. The flow's `make lvs` fails as installed and is not run. `flow/report.tcl` then times the routed block from the flow's final database and parasitics, and prints the worst slacks and the router's violations as the bench flow's figures.
+`flow/tx_logic.sh` takes rtl/ through OpenROAD-flow-scripts as installed in `$FLOW_HOME` (platform sky130hd, `flow/config.mk`, no edit of the flow), repairing at four Liberty corners (ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`), and 5 % derates on cells and nets in `flow/tx_logic.sdc`. The flow's `make lvs` fails as installed and is not run. `flow/report.tcl` then times the routed block from the flow's final database and parasitics, and prints the worst slacks and the router's violations as the bench flow's figures.
 
-sky130_fd_sc_hd's Liberty covers 1.60 V at 100 and -40 °C and 1.95 V at -40 and 100 °C. By its own delay tables a cell at the lane's 1.71 V and -50 °C is still 10 to 23 % faster than at ss_100C_1v60, and 125 °C slows it by at most 0.1 % over 100 °C, so ss_100C_1v60 is judged for every slow corner and ss_n40C_1v60 is printed beside it. ff_n40C_1v95 and ff_100C_1v95 are both judged for the fast corner, 1.89 V at -50 and 125 °C (the script's header gives the figures).
+sky130_fd_sc_hd's Liberty covers 1.60 V at 100 and -40 °C and 1.95 V at -40 and 100 °C only. No Liberty lies at the lane's 1.71 V and -50 °C, so both 1.60 V files are judged, each bounding its end of the temperature range at the lowest supply, and ff_n40C_1v95 and ff_100C_1v95 are both judged for 1.89 V at -50 and 125 °C (the script's header gives the Liberty comparisons behind this).
 
 | Clock or port group | Constraint |
 |---|---|
 | ck250 | 4 ns |
 | word clock | 8 ns, a virtual clock for the controls |
-| sequencer, calibration, level trim and held codes | paths between registers that load only on steps take two cycles |
+| comp_out's second synchroniser stage | every path from it, to the registers that hold the decision, takes one cycle, so a decision that resolves late is still timed |
+| sequencer, calibration, level trim and held codes | paths between registers that load only on steps take two cycles; the decision holders load only on steps, so their paths onward are among them |
 | level trim's candidates | paths from the search state take four cycles |
 | msb, lsb | change 0.2 to 1.7 ns after the registers' mean CK250 arrival |
 | data, prbs_en | 0.1 to 1.0 ns after the mean CK250 arrival |
@@ -156,7 +159,7 @@ sky130_fd_sc_hd's Liberty covers 1.60 V at 100 and -40 °C and 1.95 V at -40 and
 
 The stream window is the latch muxes' own with 100 ps kept on each side (`make latch-window`), in place of the 0.45 to 1.4 ns that the plan gave, which sky130_fd_sc_hd's spread between the slow and fast Liberty cannot hold (see the design failures, Logic flow). The ports are timed from the registers' mean clock arrival, so CK250 must reach tx_logic's registers and the latch muxes' clock buffers from one balanced tree.
 
-The flow writes the streams' clock-to-output delays to `flow/tx_logic_delays.spice` (with `make flow`), which the lane program and the serializer bench read: the latest change of the slow Liberty at its own temperature for ss_hot and ss_cold, the earliest of ff_n40C_1v95 for ff_cold, and the middle of the typical Liberty's window for tt. The bench flow fails when its own delays differ from the committed file.
+The flow writes the streams' clock-to-output delays to `flow/tx_logic_delays.spice` (with `make flow`), which the lane program and the serializer bench read: the latest change of ss_100C_1v60 for ss_hot and of ss_n40C_1v60 for ss_cold, the earliest of ff_n40C_1v95 for ff_cold, and the middle of the typical Liberty's window for tt. The bench flow fails when its own delays differ from the committed file.
 
 ## Output stage layout
 
