@@ -19,7 +19,7 @@ xdrv vss_drv vdd_drv vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=7 l=4 m=900 ad=2.
 
 * Comparator
 * Idle while data flows, but without an array its domain rang at 5 GHz on every pad edge, 43 mV
-* from its mean in the lane at tt. A decision draws well under 1 pC.
+* from its mean in the lane at tt. The charge of one decision was not measured.
 xaux vss_aux vdd_aux vss_aux vss_aux sky130_fd_pr__nfet_01v8 w=7 l=4 m=900 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 200 pF, 252 MHz against 2 nH, 3.2 ohm, Q 8, 0.025 mm2 of gate
 
 * Between the domains

@@ -9,12 +9,17 @@ rtie_top top t1p sky130_fd_pr__res_generic_m1 w=1 l=1 $ net tie, 0.12 ohm
 rtie_bot bot t1n sky130_fd_pr__res_generic_m1 w=1 l=1 $ net tie, 0.12 ohm
 
 * Units 2:1:1:2 from top to bottom
-xunit1 t1p mid_top vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ 0.5 kohm a unit, 83 uA in the ladder, inner taps at 0.67 kohm
-xunit2 mid_top t3p vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit, so only the ratio matters
-xunit3 t3p tc vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
-xunit4 tc t3n vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
-xunit5 t3n mid_bot vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
-xunit6 mid_bot t1n vss sky130_fd_pr__res_high_po w=2.82 l=3.2 $ same unit
+* Each unit is four strips in parallel, so that the level ratio that training copies from the
+* taps is set by their matching: the kit's res_high_po heads (6.3 %/sqrt(w)) and bodies
+* (2.06 %/sqrt(w l)) give about 0.2 % a unit this way, against about 1 % for one strip of the
+* same resistance, which put 3 inner/outer of the taps 0.8 to 1.1 % off on the train bench's
+* mismatch samples at tt.
+xunit1 t1p mid_top vss tx_ladder_unit
+xunit2 mid_top t3p vss tx_ladder_unit
+xunit3 t3p tc vss tx_ladder_unit
+xunit4 tc t3n vss tx_ladder_unit
+xunit5 t3n mid_bot vss tx_ladder_unit
+xunit6 mid_bot t1n vss tx_ladder_unit
 
 * Tap decoupling
 * The inner taps are kept small on purpose, because a tap recovers from the comparator's
@@ -35,3 +40,11 @@ cwire_tc tc vss 40f
 cwire_t3n t3n vss 20f
 cwire_t1n t1n vss 20f
 .ends tx_ladder
+
+* Ladder unit, 0.5 kohm
+.subckt tx_ladder_unit a b vss
+xstrip1 a b vss sky130_fd_pr__res_high_po w=2.82 l=16.6 $ 2.05 kohm a strip, 83 uA in the ladder, inner taps at 0.67 kohm
+xstrip2 a b vss sky130_fd_pr__res_high_po w=2.82 l=16.6 $ same strip
+xstrip3 a b vss sky130_fd_pr__res_high_po w=2.82 l=16.6 $ same strip
+xstrip4 a b vss sky130_fd_pr__res_high_po w=2.82 l=16.6 $ same strip
+.ends tx_ladder_unit

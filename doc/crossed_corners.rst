@@ -81,8 +81,10 @@ Results
 -------
 
 Every figure below comes from one run of ``make crossed-corners`` on the
-schematic. The tx_driver is not drawn yet, so no extracted netlist was
-simulated. Stretch rows are printed and gate nothing.
+schematic, made before the output stage was drawn, so no extracted netlist
+was simulated, and before the package, the decoupling, the tracking reference
+current and the comparator's redesign were added. The target was not run
+again after them. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1

@@ -13,8 +13,10 @@ clocks (9.1 µs).
 
 The IP is two parts: tx_logic, synthesisable SystemVerilog for the standard
 cells of sky130_fd_sc_hd, and tx_lane, the transistor-level serializer,
-predrivers, output stage, comparator and ladder. You place tx_lane beside the
-pads and tx_logic in the core, and connect them as in the pin tables.
+predrivers, output stage, comparator, ladder and decoupling. Of tx_lane only
+the output stage (tx_driver) is drawn; the other blocks are schematics, so
+tx_lane is not yet a hard macro (see Known limits). tx_logic goes in the core,
+and the two connect as in the pin tables.
 
 Data path
 ---------
@@ -127,9 +129,15 @@ tx_lane
    * - padp, padn
      - out
      - line, 100 Ω differential, 0.9 V common mode
-   * - vdd_ser, vdd_drv, vdd_aux, vss
+   * - vdd_ser, vss_ser
      - supply
-     - 1.8 V for the serializer and predrivers, the output stage and the comparator, and ground
+     - 1.8 V and ground of the serializer, clock buffers and predrivers, at least one pin each
+   * - vdd_drv, vss_drv
+     - supply
+     - 1.8 V and ground of the output stage (tails, top sources, CMFB and bias) and the ladder
+   * - vdd_aux, vss_aux
+     - supply
+     - 1.8 V and ground of the comparator
 
 Reference current
 ~~~~~~~~~~~~~~~~~
@@ -153,6 +161,44 @@ error in their mean moves tc and the common mode. The sign-off benches hold
 them at 1.025 and 0.775 V through 50 Ω. They must come from the same bandgap,
 within ±1 % of their difference, so that the far-end swing keeps its margin
 over 450 mVppd.
+
+Supplies and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The serializer's blocks, the output stage and the comparator each have a
+supply and a ground of their own, so the predrivers' edges do not return
+through the tails' ground. tx_lane carries its own decoupling (tx_decap),
+nfet_01v8 MOS capacitors of 7 x 4 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 30
+
+   * - Array
+     - Value
+     - Resonance with 2 nH
+     - Gate area
+   * - vdd_ser to vss_ser
+     - 1 nF
+     - 113 MHz, Q about 3.5
+     - 0.126 mm²
+   * - vdd_drv to vss_drv
+     - 200 pF
+     - 252 MHz, Q about 8
+     - 0.025 mm²
+   * - vdd_aux to vss_aux
+     - 200 pF
+     - 252 MHz, Q about 8
+     - 0.025 mm²
+   * - vdd_ser to vss_drv, vdd_drv to vss_ser
+     - 200 pF each
+     - returns the predrivers' gate charge inside the IP
+     - 0.025 mm² each
+
+The arrays hold 0.23 mm² of gate, about 0.29 mm² drawn, seven times the output
+stage's area. The sign-off benches feed each supply and ground pin through
+1 nH and 0.2 Ω from the board, and the budget is a local supply (vdd - vss at
+each domain) within 50 mV of its mean while toggling (row supply_ripple).
 
 Operation
 ---------
@@ -967,21 +1013,34 @@ run at tt alone, and its enable settling was not measured. The 3.5 mA
 comparison is static, and its training code is the lowest code that reaches
 500 mVppd with both bridges at one code, not a run of the logic on the model.
 None of the variants was run in the lane, with training or through the
-model.
+model. The comparisons ran with a constant 100 µA reference and ideal
+supplies, before the tracking reference current, the package and the
+decoupling were added, and were not run again after them.
 
 Known limits
 ------------
 
+- Only the output stage (tx_driver) is drawn and extracted. The serializer,
+  clock buffers, predrivers, comparator, ladder and decoupling are schematics
+  with estimated wire loads, and tx_lane is not yet a drawn macro.
+- No ESD protection is built: the pads carry no diodes and no rail clamp, and
+  no HBM target is set. The comparator's input switches have their wells on
+  vdd, not on the pads.
+- The reference current must follow the termination's resistor within ±10 %
+  (Reference current), and the ladder references must hold their difference
+  within ±1 %. With a constant reference current the window is not held.
+- The trips of the level trim are whole codes, so the LSB code can end one
+  code from the best pair, about 2.2 % of level-mismatch ratio (design
+  failures, Training).
+- A single upset of the held codes reaches the trim outputs for at most 4
+  CK250 cycles before it is corrected.
 - The lane's error count comes from 288 to 290 simulated bits a corner; any
   lower rate is the model's estimate with the noise and jitter it assumes.
-- When the comparator's two swap states differ by more than the chopped
-  search absorbs near a rail (5.9 mV a state at ss_hot, 11.8 at ss_cold, 14.3
-  at tt and 17.6 at ff_cold in the logic bench), training ends in
-  range_error. A comparator-trim pull for that case and a flag of its own
-  were built on an earlier form of the logic and are not in this one.
-- The logic is judged at ss_100C_1v60. At ss_n40C_1v60, which lies below the
-  lane's supply range, its worst setup slack is -1.324 ns.
+- When the comparator's two swap states differ by more than the search and
+  four comparator-trim pulls absorb (16.6 mV a state at ss_hot, 22.5 at
+  ss_cold, 24.9 at tt and 27.8 at ff_cold on the logic bench's equation
+  tables), training ends in range_error or swap_error.
 - The streams' window (0.2 to 1.7 ns) needs the latch muxes to take CK250
   from the logic's balanced clock tree.
-- The logic bench's case slow_steps_half_wait_tt is a listed miss: the plan
-  expected half of the wait W to mis-trim, and it does not.
+- The logic bench's listed misses (signoff/pending) train without a flag but
+  not within half a code of their table's best pair.

@@ -7,8 +7,12 @@ A second reading of the plan and the specification added case C1. Nothing in
 either review was simulated. The first lane was then read as at a design review,
 with short single-block simulations (rows D1 to D5), and the revised training
 plan was reviewed by hand and by short arithmetic scripts (rows E1 to E6). The
-table keeps each finding, what was done about it, and the test or run that
-covers it now. "Open" names the part of the work that will cover it.
+signed-off lane was read as at a tape-out review, with short block runs at
+one corner (rows F1 to F12), and the plan for the margins and the receiver
+slice was reviewed by hand and by short arithmetic models of the trim
+searches (rows G1 to G7). The table keeps each finding, what was done about
+it, and the test or run that covers it now. "Not built" names what no test
+covers yet.
 
 Logic-bench cases are named as the bench ``logic`` prints them
 (``build/bin/ribtx4_logic_bench``, tables in ``tests/cases/logic``).
@@ -54,11 +58,10 @@ Logic-bench cases are named as the bench ``logic`` prints them
        carries the lag of the level and of the common mode.
      - The code-step transient of bench train (benches/train_steps.sp) at every
        corner, printing the settling time against W, and the model's flag when
-       it exceeds W. Logic-bench case slow_steps_half_wait_tt, which expects a
-       mis-trim with half of W, is a listed miss: a lag that W settles to
-       0.2 mV leaves under 0.4 mV at half of W on the one-code tracking steps,
-       and the refinement absorbs it. Case slow_steps_half_wait_flagged_tt
-       shows the model's settling flag with half of W.
+       it exceeds W. Logic-bench cases wait_one_time_constant_tt and
+       wait_two_time_constant_tt, with W inside one and two time constants of
+       the lag, must train to other codes than slow_steps_full_wait_tt with the
+       full W on the same table, and the model flags the settling (F8).
    * - R4
      - The reference pair only ever sees positive taps, so the negative levels
        compare against the wrong sign and push the codes to a rail.
@@ -82,11 +85,14 @@ Logic-bench cases are named as the bench ``logic`` prints them
      - The logic's clock-to-output at the slow corner, about 1.4 ns, exceeds the
        planned 1 ns clock offset, and a co-simulation without delay hides it.
      - serious
-     - The logic runs on CK250 itself. The lane delays the co-simulated
-       outputs by 0.45 ns (ff), 0.8 ns (tt) or 1.4 ns (ss) after CK250 rises.
-     - Bench lane at every corner with those delays (rows prbs_typical and
-       prbs). Open: rows flow_setup_slack and flow_hold_slack with the output
-       constraints, which wait for the flow.
+     - The logic runs on CK250 itself, and its outputs are held against CK250
+       by the flow's SDC. The lane delays the co-simulated outputs by the
+       routed block's clock-to-output at each corner, which the flow writes to
+       flow/tx_logic_delays.spice (0.583 ns at tt, 1.307 at ss_hot, 1.357 at
+       ss_cold, 0.326 at ff_cold).
+     - Rows flow_setup_slack and flow_hold_slack with the output constraints
+       (bench flow), and bench lane at every corner with the flow's delays
+       (rows prbs_typical and prbs).
    * - R7
      - The floating far end puts about 35 pF of even-mode capacitance on the
        common-mode node, leaving the CMFB about 10 degrees of phase margin.
@@ -104,7 +110,7 @@ Logic-bench cases are named as the bench ``logic`` prints them
        and the lane is trained after a fixed wait of 25 word clocks that must
        cover the enable settling.
      - Logic-bench cases wake_held_codes (TRAINED within 32 word clocks) and
-       wake_upset_code_bit (full training) at all four corners; rows
+       upset_two_bits_IDLE (valid cleared, full training) at all four corners; rows
        idle_to_trained and training_flags (bench train), where the model flags
        an enable settling longer than the wait.
    * - R9
@@ -173,11 +179,13 @@ Logic-bench cases are named as the bench ``logic`` prints them
        states disagree by more than a code step.
      - serious
      - Chopped search: each search runs in each swap state and the trip codes
-       are averaged. A search whose trip lies outside 0 to 31 raises
-       range_error, which ends training in FAULT.
-     - Logic-bench cases state_offset_limit (TRAINED within one level step of
-       the ideal) and state_offset_beyond (range_error) at all four corners,
-       and dead_swap_tt (flagged); rows rlm and training_flags.
+       are averaged. A search whose trip stays outside 0 to 31 raises
+       range_error, and two swap states that stay more than 12 codes apart
+       raise swap_error (F10); either ends training in FAULT.
+     - Logic-bench cases state_offset_limit (TRAINED within half a step of the
+       best pair) and state_offset_beyond at all four corners, and dead_swap_tt
+       and dead_swap_ss_cold (swap_error, not range_error); rows rlm and
+       training_flags.
    * - D4
      - The comparator bench reported its search limits as offsets and stopped
        on a missed measure.
@@ -193,7 +201,9 @@ Logic-bench cases are named as the bench ``logic`` prints them
      - moderate
      - Wc is a constant of the logic that covers the slowest corner's settling,
        and the bench references reach the ladder through a stated source
-       impedance in every deck.
+       impedance (50 Ohm) in the comparator bench and the lane, train, level,
+       step and window decks. The wake bench, which reads the CMFB's loop gain
+       through the references, drives them directly.
      - The comparator bench's settling print against Wc; rows
        comparator_decisions and rlm.
    * - E1
@@ -216,21 +226,22 @@ Logic-bench cases are named as the bench ``logic`` prints them
      - The chopped search absorbs only a small per-state offset where the codes
        sit near a rail.
      - serious
-     - One more trial at a rail before range_error. Moving the comparator trim
-       by a known number of steps for a tap, to pull in a larger state
-       difference, and a flag for a difference that stays, were built and
-       passed the logic bench on the logic before its restructuring for the
-       flow, and are not merged (design failures, Training).
-     - Logic-bench cases state_offset_limit and state_offset_beyond at each
-       corner's absorbable limit.
+     - One more trial at a rail before range_error, and a pull of the
+       comparator trim by 8 steps for a tap whose trips lie beyond a rail, at
+       most four pulls, which moves the two states' trips toward each other
+       and still cancels in the mean (F10).
+     - Logic-bench cases state_offset_limit, state_offset_pulled,
+       state_offset_pull_limit and state_offset_beyond at each corner.
    * - E4
      - Refining the MSB code alone hands the error to the inner level, and the
        trim time-out had no margin.
      - serious
-     - The refinement moves the common code against the outer taps, then the
-       LSB code. The trim time-out is 88 (W + 3) word clocks.
-     - Logic-bench cases ratio_error_3pct_tt and ratio_error_8pct_tt; rows rlm
-       and reset_to_trained.
+     - Replaced by the ratio choice of G2: the LSB code is chosen for the ratio
+       with the common code held, and no refinement follows. The trim time-out
+       is the full count plus 10 % (G3).
+     - Logic-bench cases ratio_error_3pct_tt and ratio_error_8pct_tt (listed
+       misses: the ratio is kept at 0.999, the outer level not); rows rlm and
+       reset_to_trained.
    * - E5
      - Parity alone lets half-trained codes wake.
      - serious
@@ -245,5 +256,164 @@ Logic-bench cases are named as the bench ``logic`` prints them
      - W covers the settling of Vpad (1 + g dVcm), and the model's lag carries
        the common mode too.
      - The code-step transient of bench train; logic-bench cases
-       slow_steps_half_wait_tt (listed miss, see R3) and
-       slow_steps_half_wait_flagged_tt.
+       wait_one_time_constant_tt and wait_two_time_constant_tt (see R3).
+   * - F1
+     - The comparator's trim reached only about 18 mV at ss_cold against an
+       offset sigma of 8.4 mV, so about 1 % of parts would end calibration in
+       cal_timeout there, and mismatch ran at tt only.
+     - serious
+     - A larger preamplifier pair (nfet_01v8 w=20 l=0.5), larger sampling
+       capacitors and a wider trim sink; mismatch samples also at ss_cold and
+       ff_cold.
+     - Rows comparator_trim_reach (every corner), comparator_offset_sigma
+       (16 samples), comparator_offset_trimmed_cold (8 samples at ss_cold and
+       ff_cold) and training_flags_mismatch (bench train, 8 samples).
+   * - F2
+     - With a constant 100 uA reference the codes sat at 5 and 4 at ss_hot,
+       and about 111 uA left no code, while no document stated a tolerance.
+     - serious
+     - iref follows the termination's resistor, 96 uA R(tt, 27 C)/R(corner,
+       temperature) within 10 %, from a bench voltage over a res_generic_po
+       of the termination's size in every bench; the datasheet states it with
+       the ladder references' accuracy.
+     - Rows training_flags_iref, rlm_iref and far_swing_iref (bench train at
+       ss_hot and ff_cold, iref at 90 and 110 %).
+   * - F3
+     - The trained codes lost to code 16, because the common and LSB codes'
+       quantisation errors added in the ratio (0.979 at ff_cold).
+     - serious
+     - The LSB code is chosen for the ratio (G2); logic-bench cases are judged
+       at half a code step of their table's best pair.
+     - Rows rlm_98_every_corner and rlm_98_mismatch (bench train); logic-bench
+       cases nominal, noise_0_32_seeds and noise_0.5mV_32_seeds at every
+       corner, with the seeds that end a code off as listed misses.
+   * - F4
+     - The registers that hold a comparator decision were timed over two
+       cycles, though a small input resolves late.
+     - serious
+     - Every path from comp_out's second synchroniser stage to the registers
+       that hold the decision is a single-cycle path in flow/tx_logic.sdc,
+       which stops when it finds no such register.
+     - Rows flow_setup_slack and flow_hold_slack (bench flow); logic-bench
+       cases late_decision_1.9ns and late_decision_3.9ns at every corner
+       (same codes as without delay) and late_decision_4.1ns_tt (past the
+       synchroniser, trains to other codes).
+   * - F5
+     - The cold slow Liberty was argued, not timed, and showed -1.324 ns on a
+       timer wider than its time-out.
+     - serious
+     - Both 1.60 V files are repaired and judged; every timer is sized to its
+       time-out and each time-out compare is taken a step ahead.
+     - Rows flow_setup_slack and flow_hold_slack over ss_100C_1v60,
+       ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 (bench flow).
+   * - F6
+     - Every bench had ideal supplies and the IP no decoupling; with 1 nH and
+       0.2 Ohm a pin the output stage's supply swung from 1.33 to 2.10 V at
+       ss_cold.
+     - serious
+     - tx_decap on each domain (1 nF on the serializer's, 200 pF on the output
+       stage's and on the comparator's, 200 pF across the domains), the
+       serializer, the output stage and the comparator on supplies and grounds
+       of their own, and every bench with the output stage or the serializer
+       fed through the package.
+     - Row supply_ripple (bench lane, every corner), and every lane, wake,
+       serializer and driver row with the package in place.
+   * - F7
+     - The pads carry no ESD, and the comparator's input switches had their
+       wells on the pads.
+     - serious
+     - The input switches' wells are on vdd (and the NMOS bodies on vss). ESD
+       diodes, a rail clamp and a stated HBM target are not built.
+     - Not built: ESD and the strike campaign at the pads (signoff/pending).
+   * - F8
+     - The half-wait case could not see a short wait, because a case could
+       miss by a whole code.
+     - moderate
+     - Wait cases sized by the lag's time constant and judged against the
+       codes of the full W on the same table.
+     - Logic-bench cases wait_one_time_constant_tt and
+       wait_two_time_constant_tt against slow_steps_full_wait_tt.
+   * - F9
+     - A flipped held code waited for the next wake, and a strike at a pad
+       costs symbols.
+     - moderate
+     - The held codes carry SECDED, checked in TRAINED and IDLE (G6). The
+       strike campaign is not built.
+     - Logic-bench cases upset_one_bit and upset_two_bits in TRAINED and IDLE
+       at every corner. Not built: strikes (signoff/pending).
+   * - F10
+     - The state-difference flag and the comparator-trim pull were not in the
+       logic, so a dead swap ended in range_error.
+     - serious
+     - swap_error and the pull of 8 comparator-trim steps a tap, at most four,
+       within the 2,000 word clocks.
+     - Logic-bench cases dead_swap_tt and dead_swap_ss_cold (swap_error),
+       state_offset_pulled and state_offset_pull_limit at every corner.
+   * - F11
+     - The documents overstated or disagreed with their runs: where tx_lane is
+       placed, CI times, the flow's time, crossed corners' drawn blocks, R6's
+       planned delays, D5's source impedances, an absolute tool path in
+       CMakeLists.txt and a fixed folder of the logic bench.
+     - minor
+     - Each record corrected against the run that made it; CMakeLists.txt
+       asks Verilator for its root, and the logic's tests write into folders
+       they create.
+     - Read again for this table; the README and datasheet figures name the
+       CI run that made them.
+   * - F12
+     - make lane overwrote a committed plot.
+     - minor
+     - make lane writes its eye plot under build/lane.
+     - make lane in a fresh clone leaves git status clean (not run whole in
+       this revision; scripts/lane.sh writes only under its run folder).
+   * - G1
+     - A constant reference current cannot hold plus or minus 10 % at ss_hot.
+     - serious
+     - iref follows the termination's resistor (F2).
+     - Rows training_flags_iref, rlm_iref and far_swing_iref.
+   * - G2
+     - Rounding the LSB code up and repeating the refinement does not reach
+       0.98 with opposite tail errors.
+     - serious
+     - With the common code held, the LSB code's trips are found against the
+       inner and the outer taps and round((3 x_i + x_o)/4) is kept, with no
+       common move after it. The trips are whole codes, so the kept code can
+       still be one from the best (design failures, Training).
+     - Rows rlm_98_every_corner and rlm_98_mismatch; logic-bench cases
+       tail_errors at every corner, noise 0 and 0.5 mV over 32 seeds.
+   * - G3
+     - The training count and the trim time-out were not redone.
+     - serious
+     - W = 10; the count with every trial at its maximum is 1,559 word clocks
+       after calibration and the trim time-out 1,715, inside the 2,000 from
+       reset.
+     - Rows reset_to_trained and training_flags; logic-bench cases
+       state_offset_pull_limit at every corner (the most pulls).
+   * - G4
+     - The link would train the transmitter and pick the receiver's codes for
+       the wrong far end.
+     - serious
+     - Planned for the receiver slice: training with rx_term in place and
+       picks from the link's own level steps.
+     - Not built: the receiver slice and its rows (signoff/pending).
+   * - G5
+     - Decoupling sized for one edge's charge resonates with the package near
+       500 MHz.
+     - serious
+     - 1 nF on the serializer's domain (113 MHz, Q about 3.5) and 200 pF on the
+       others (252 MHz, Q about 8), each stated in tx_decap.
+     - Row supply_ripple (bench lane, every corner).
+   * - G6
+     - Parity checked in IDLE and TRAINED drops traffic or clashes with
+       link_en, and misses double upsets.
+     - moderate
+     - SECDED on the held codes: a single upset corrected in place, a double
+       one clearing valid in IDLE and retraining in TRAINED.
+     - Logic-bench cases upset_one_bit_TRAINED, upset_one_bit_IDLE,
+       upset_two_bits_TRAINED and upset_two_bits_IDLE at every corner.
+   * - G7
+     - The link bench's CPU time is not in the budget.
+     - moderate
+     - Planned for the receiver slice; CI's time is recorded against its
+       30-minute aim in the README.
+     - Not built: the link bench (signoff/pending).

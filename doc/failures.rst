@@ -319,7 +319,7 @@ Lane bench longer than its share of CI
   comparator bench.
 
 Whole CI run over its aim
-  The CI run that gave the README's figures took 2,288 s on 8 cores, over the
+  The CI run of the first trained lane took 2,288 s on 8 cores, over the
   30-minute aim, because each lane bench took 29 to 34 minutes by itself. Its
   100 ns transient costs 997 to 1,290 CPU seconds (2.5 to 3.2 CPU seconds a
   bit, against 1.5 to 2.0 in the first lane's CI run), and the comparator
@@ -445,6 +445,42 @@ Training trials capped at 5 ps steps
   A print step of 5 ps also capped the internal step, and one decision took 18
   s. The trials use a 50 ps step, with the same decisions, in 4.7 s.
 
+Supplies and package
+--------------------
+
+Figures in this section come from single-corner runs of the wake, serializer
+and lane benches with the package in place (1 nH and 0.2 Ohm a pin), the
+output stage extracted.
+
+Each domain bounced whole against the board
+  With 1 nF on the serializer's domain and 1 nF on the output stage's, and
+  nothing between them, each local supply held (7.3 and 0.14 mV) but each
+  domain moved as a whole against the board at ss_cold: vss_ser -167 to
+  +147 mV and vss_drv 96 mV, the tail excursion 144.5 mV and the pads' common
+  mode 0.752 to 1.001 V. The predrivers' gate charge enters the output stage
+  and returns through both domains' pins, about 1 nH against the switches'
+  gates, ringing near 5 GHz. 200 pF arrays from each domain's supply to the
+  other's ground cut the bounce to 41 mV, the excursion to 108 mV and the
+  common mode to 0.814 to 0.948 V. The output stage's own array was then cut
+  to 200 pF (excursion 103.8 mV).
+
+Comparator domain ringing on every pad edge
+  Without decoupling on the comparator's domain the lane at tt gave a supply
+  ripple of 43.3 mV, that idle domain ringing at about 5 GHz on every pad
+  edge. A 200 pF array brings it to 0.06 mV and the lane's figure to 9.28 mV.
+
+Serializer deck stopped on the comparator's array
+  With the comparator's array alone on its package pins the serializer deck
+  (KLU) stopped at its first step at ss_hot and ss_cold (timestep too small,
+  singular at that array's drain). rshunt cured ss_hot only, and tying the
+  array to the board's source failed too. In that bench alone, which holds no
+  comparator, the array sits on the output stage's pins.
+
+Lane deck stopped at ff_cold
+  With the package the lane deck stopped at ff_cold with a timestep too small
+  at 0.107 ns. It holds every node to ground through 1 TOhm (rshunt), as the
+  level sweep does, and at tt gave the same eye within 1 uV.
+
 Reference current
 -----------------
 
@@ -470,17 +506,19 @@ Outer level low after training with noise
   outer level 7.7 mV low and a level-mismatch ratio of 0.950. Each trip code
   is the lower code of the pair between which the decision flips, and there is
   one refinement pass, after which the LSB retrim moves the outer level by a
-  third of a step a code. No fix is made, because a second pass changes the
-  training plan and its time-out budget. The logic bench judges these cases
-  on reaching TRAINED without a flag, and prints their ratio.
+  third of a step a code. No fix was made then, because a second pass
+  changes the training plan and its time-out budget. The order with the LSB
+  code chosen for the ratio (below) replaced it, and the logic bench now
+  judges every case at half a step of its table's best pair.
 
 Half of W does not mis-trim
   The plan expects training with half of the wait W to mis-trim. On every lag
   table that the full W covers (78 tried at the four corners) a one-code
   tracking step settles to within 0.4 mV by half of W, and the refinement
-  absorbs it. The logic-bench case slow_steps_half_wait_tt stays in as a
-  listed miss, and slow_steps_half_wait_flagged_tt shows that the model flags
-  the settling against half of W.
+  absorbs it. That case was a listed miss until the wait cases were sized by
+  the lag's time constant: with W inside one time constant the logic now
+  trains to 8 and 8 against the full W's 10 and 10 on the same table, inside
+  two to 9 and 9, and the model flags the settling in both.
 
 Per-state offset cases sized without the logic's rounding
   The first cases at each corner's absorbable limit raised range_error,
@@ -506,7 +544,65 @@ Swap-state flag and trim pull not merged
   routed block the time-out compare against a limit that grows with the
   pulls missed ss_n40C_1v60 by 0.47 ns and the decision's fan-out grew by
   21 candidate bits. The logic was restructured further before sign-off,
-  and the port was not carried onto it, so neither repair is in the logic.
+  and the port was not carried onto it then. Both now stand in the logic as
+  swap_error and a pull of 8 comparator-trim steps a tap, at most four, paid
+  for by W = 10 and a trim time-out set from the full count.
+
+Trained codes lost to code 16
+  Each search kept the lower code of its trip pair, so the common code left
+  the outer level below its tap and the LSB code left the inner level above
+  its tap, and the two errors added in the ratio: ff_cold trained 17 and 16
+  for 0.979 where code 16 gave 1.000 (release CI run). The LSB code is now
+  chosen for the ratio with the common code held, from its trips against both
+  taps, with no common move after it, and W is 10. On the logic bench's
+  nominal tables every corner trains to its best pair at noise 0, tt with
+  +0.9 and -0.9 % tail errors to 0.9998 (0.976 before) and ss_hot with +1.2
+  and -1.3 % to 0.9933 (0.967 before).
+
+  The trips are whole codes, so round((3 x_i + x_o)/4) can still land one
+  LSB code from the best, about 2.2 % of ratio, when the four trips of a
+  position agree. On the model's tables from the train bench's first run on
+  this logic, ss_cold with no noise trained 15 and 16 for 0.978 against 15
+  and 15 for 0.999, and tt mismatch sample 3 trained 13 and 12 for 0.979 on
+  its seed against 13 and 13 for 0.998 (12 of 32 noise seeds within half a
+  step). 0.5 mV of noise moves a trip by a code on 1 to 3 of 32 seeds on the
+  equation tables. Averaging twice the searches for finer trips costs about
+  520 word clocks with every trial at its maximum, over the 2,000 from reset,
+  and was not built.
+
+Dithered ratio search not kept
+  One attempt moved the comparator trim one step off its calibrated code for
+  the negative pair's searches, in the direction a pull would take, so that
+  the two swap states' trips straddle the crossing while the trim still
+  cancels in the four-trip sum, at no cost in word clocks. On the train
+  bench's tables it trained ss_cold to 15 and 15 (0.999) at noise 0, but tt
+  mismatch sample 3 stayed at 11 of 32 seeds within half a step (worst
+  0.979), and on the logic bench four noise cases at tt and ss_cold failed on
+  one seed each (worst 0.976) while six listed misses passed. Fixed
+  directions, a dither of two steps and a dither of the common search alone
+  did no better, and rounding the common code's tie up failed 40 cases. Most
+  of the misses were the common code one below the best pair, because four
+  agreeing trips put the estimate exactly on a half code, and a mean trip
+  shift of the comparator of about -0.47 mV that survives both the sign and
+  the swap sums pulls every estimate low. On the mismatch samples the taps'
+  own ratio (3 inner over outer) was 1.008 to 1.011, which puts the ratio's
+  best LSB code 0.4 to 0.5 code from what the taps can show, so no dither
+  reaches it there. The change was not kept.
+
+Outer level left by the ratio choice
+  With the LSB code chosen for the ratio and no common move after it, a
+  ratio error between the bridges leaves the outer level three quarters of
+  the gap between the inner and outer LSB trips off its tap: 9.1 mV low at an
+  8 % ratio error and 4.5 mV low at ff_cold with -1 and +1 % tail errors,
+  while the ratio stays at 0.999 and 0.995. One more common search after a
+  ratio estimate would remove it and costs about 2,180 word clocks with every
+  trial at its maximum, over 2,000, so it was not built. Those cases are
+  listed misses.
+
+Combinational loop in the first trial step
+  Verilator reported a loop (UNOPTFLAT) where the trip and the sums that
+  depend on it sat in one block. The trip is worked out in a block of its
+  own.
 
 Wait parameters hidden by Verilator
   Public parameters kept tx_logic from being inlined, so the model could not
@@ -622,6 +718,42 @@ Detailed routing past 13 minutes
   the flow's 1,027 s on four threads, for one last violation. At 30 % and
   0.40 it needed five, and the flow took 522 s. Two runs from different
   folders gave the same databases at every step and the same delays.
+
+Cold slow Liberty judged
+  The flow judged ss_100C_1v60 alone and printed ss_n40C_1v60, where the
+  routed block showed -1.324 ns of setup slack. No Liberty lies at 1.71 V and
+  -50 C, so both 1.60 V files are now repaired and judged. The first run that
+  judged both, on the logic as it then stood and with every register loaded
+  from the decision held to one cycle, missed by 1.226 ns at ss_n40C_1v60 (a
+  16-bit sequencer timer whose time-outs need 11 bits) and 0.190 ns at
+  ss_100C_1v60 (the calibration's held decision into its trim), and took 23
+  minutes, most of it repair churning on paths it could not fix.
+
+Step enable folded into the next values
+  Applying the step enable last in each block did not survive synthesis: the
+  mapper merged it into the next-value logic, and the one-cycle path from
+  word_clock crossed about eight gates (-0.94 ns at placement). Every control
+  block now loads through a kept 2:1 hold-or-load cell (tx_step_load), and
+  the step comes from a register of its own instead of word_clock's fan-out of
+  about 300 enables. As a set flop that register took 1.81 ns from clock to
+  output at ss_n40C_1v60, so it is a reset flop holding the inverse.
+
+Held-code check in one cycle
+  The error-correcting check of the held codes ran on every edge, and its
+  syndrome to the corrected word missed by 2.54 ns at placement, and by
+  0.90 ns after the re-encoding was worked out ahead. The syndrome now loads
+  on a step, and a single upset is corrected on the second step after it (at
+  most 4 CK250 cycles on the trim outputs). Written on every step, the word
+  then overwrote the upsets that the Icarus test forces on a clock edge, so it
+  is written only when it changes.
+
+Time-out flags behind the state compare
+  With the time-out compares taken a step ahead, ss_n40C_1v60 still missed by
+  0.272 ns, because each flag depended on the state-change compare, which the
+  mapper put first in a chain of three or4 cells of 1.33 to 1.53 ns each. The
+  flags now come from the timer alone and one register that marks a state
+  change. The final run met 0.206 ns at ss_n40C_1v60 and took 11.5 minutes,
+  because repair no longer churns.
 
 Global routing stopped by a crash
   The first run crashed (signal 11) in the detailed router's pin access

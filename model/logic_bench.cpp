@@ -485,19 +485,24 @@ Outcome run_training(const BlockFigures& figures, const Scenario& scenario, cons
             trial.codes = {result.code_msb, result.code_lsb};
         }
 
+        const std::string label = scenario.seeds.size() > 1 ? "seed " + std::to_string(seed) + ": " : "";
+
         // Reference codes: the same table and seed with the reference's lag or delay
+        // A reference that does not train fails the case, because the logic under test then
+        // has no codes to be held to; it is not a bench that cannot run.
         std::optional<Codes> reference;
         if (scenario.reference.given) {
             TransmitterOptions options = transmitter_options(scenario, seed);
             options.decision_delay_s = scenario.reference.decision_delay_s;
             const Trial base =
                 train_transmitter(reference_figures(figures, scenario.reference), options, scenario.idle_word_clocks);
-            if (!base.trained)
-                throw std::runtime_error("the reference training did not finish");
+            if (!base.trained) {
+                outcome.fail(label + "the reference training on the same table did not reach TRAINED");
+                continue;
+            }
             reference = base.codes;
         }
 
-        const std::string label = scenario.seeds.size() > 1 ? "seed " + std::to_string(seed) + ": " : "";
         Outcome seed_outcome;
         const int judged_before = count.within;
         judge(figures, expect, trial, label, seed_outcome, &count, reference ? &*reference : nullptr);

@@ -94,7 +94,7 @@ You need the sign-off command `signoff`, ngspice 45 with its XSPICE code models,
 | `make layout extract` | draws tx_driver in Magic into `build/layout/tx_driver.gds`, and extracts it with its fingers merged into `build/layout/tx_driver_extracted.spice` (`make check` does both) |
 | `make layout-plot` | draws `doc/tx_driver_layout.png` from the GDS |
 | `make logic-bench` | the logic bench alone: training cases around the model and the Icarus reset test |
-| `make flow` | tx_logic through the stock flow, rewriting `flow/tx_logic_delays.spice` (about 18 minutes on 4 threads) |
+| `make flow` | tx_logic through the stock flow, rewriting `flow/tx_logic_delays.spice` (about 12 minutes on 4 threads) |
 | `make compare` | the four comparisons with the SiGe original, outside CI (about 17 minutes on two cores) |
 | `make bathtub` | the model's bathtub at tt from a whole `signoff run`, into `doc/bathtub_tt.png` |
 | `make latch-window` | the serializer bench with the logic's delay forced late and early, outside CI |
@@ -185,7 +185,9 @@ The picture is drawn by `make layout-plot` from the GDS that the CI run of the R
 
 ## How the lane is run
 
-The benches `train` and `lane` are one C++ program (`build/bin/ribtx4`) that signoff runs at each corner, and for train on each mismatch sample, with the corner's models and the cells' netlists. Each deck it runs is a plain ngspice deck in benches/, to which the program adds a short header of corner and codes, so you can run any of them by hand.
+The benches `train` and `lane` are one C++ program (`build/bin/ribtx4`) that signoff runs at each corner, and for train on each mismatch sample and at iref 90 and 110 % of its stated value (SIGNOFF_IREF_SCALE), with the corner's models and the cells' netlists. Each deck it runs is a plain ngspice deck in benches/, to which the program adds a short header of corner, codes and iref_scale, so you can run any of them by hand.
+
+Every deck that holds the output stage or the serializer takes its reference current from `benches/bench_iref.spice` (96 µA R(tt, 27 °C)/R(corner, temperature), the resistor being a res_generic_po of the termination's size, times iref_scale) and its supplies through `benches/package.spice` (1 nH and 0.2 Ω in each supply and ground pin of each domain, from the board's ideal sources), with tx_decap inside the IP.
 
 1. Characterisation on transistors, with the decks side by side: the level tables by code (benches/train_levels.sp), the enable and code-step transients (benches/train_steps.sp) and the comparator bench (benches/comparator.sp) without the untrimmed offset and the decision time, which the model does not use (deck parameter model_only).
 2. Training on the model: the Verilated tx_logic is stepped one word clock at a time against these figures, from reset to TRAINED or a flag, then through IDLE and a wake. The model flags a level table that is not monotonic and a measured settling longer than W, Wc or the wake wait.
@@ -197,26 +199,27 @@ The benches `train` and `lane` are one C++ program (`build/bin/ribtx4`) that sig
 | bit_errors, bits_compared | transistors, extracted output stage | bits that differ from PRBS7 after the found latency, and the bits compared |
 | eye_height_mv, eye_width_ui | transistors, extracted output stage | smallest of the three far-end eyes at the best phase, by the known symbols, and the phase range around it where that eye stays open, running into the neighbouring symbols |
 | vcm_min_v, vcm_max_v | transistors, extracted output stage | near-end common mode (padp + padn)/2 averaged over each symbol |
-| energy_pj_per_bit | transistors, extracted output stage | supply energy of latch muxes, 4:1 muxes, clock buffers, predrivers and output stage over the analysis window, per bit |
+| energy_pj_per_bit | transistors, extracted output stage | supply energy of latch muxes, 4:1 muxes, clock buffers, predrivers and output stage over the analysis window, per bit, drawn through the package pins |
+| supply_ripple_mv | transistors, extracted output stage | largest deviation of a domain's local supply (vdd - vss inside the package) from its mean over the analysis window, over the serializer's, the output stage's and the comparator's domains |
 | model_height_error_pct, model_width_error_pct | model against transistors | the model's eye on the same symbols against the transistor eye |
 | ber_estimate | model | an estimate from a statistical eye with 1 mV rms noise and 2 ps rms random jitter assumed at the far end |
 | far_swing_mvppd, rlm, rlm_untrimmed | transistors, extracted output stage | far-end static levels at the logic's codes and at code 16 |
-| reset_to_trained_wclk, idle_to_trained_wclk, fault_flags | model | word clocks from reset and from wake to trained, and the flags left at the end of training |
+| reset_to_trained_wclk, idle_to_trained_wclk, fault_flags | model | word clocks from reset and from wake to trained, and the flags left at the end of training (cal_timeout, trim_timeout, range_error, swap_error and the model's own) |
 
 ## Benches
 
 | Bench | Kind | What it runs |
 |---|---|---|
 | lane | command, every corner | characterisation, training on the model, then 86 ns of the transistor lane with PRBS7 through the channel, and the model's eye beside it |
-| train | command, every corner and 8 mismatch samples | characterisation, training on the model, then static levels at the trained codes and at code 16 |
-| logic | command, no corners | 63 training cases closing the logic's loops around the model on tables in tests/cases/logic, and the Icarus reset test of tx_logic |
+| train | command, every corner, 8 mismatch samples, and iref at 90 and 110 % at ss_hot and ff_cold | characterisation, training on the model, then static levels at the trained codes and at code 16 |
+| logic | command, no corners | 128 training cases closing the logic's loops around the model on tables in tests/cases/logic, each trim case judged at half a code step of its table's best pair, and the Icarus reset test of tx_logic |
 | flow | command, no corners | tx_logic through the stock OpenROAD flow on sky130hd, timed on the routed block with 5 % derates; fails when its clock-to-output delays differ from `flow/tx_logic_delays.spice` |
 | wake | deck, every corner | output stage with predrivers, channel and far end: enable step, toggling data, loop gain of the CMFB |
-| comparator | deck, every corner and 16 mismatch samples | offset untrimmed, trim search, shorted offsets at codes 0, 16 and 31, both swap states' trip points at the four taps by bisection over the whole range, the averaged and single-state offsets, decisions 2 mV either side of each tap, common-mode gain, the settling of each input path |
+| comparator | deck, every corner, 16 mismatch samples at tt and 8 at each of ss_cold and ff_cold | offset untrimmed, trim search, shorted offsets at codes 0, 16 and 31, both swap states' trip points at the four taps by bisection over the whole range, the averaged and single-state offsets, decisions 2 mV either side of each tap, common-mode gain, the settling of each input path; a mismatch sample leaves out the shorted offsets at codes 0 and 31, the common-mode gain, the decision time and the settling, which no sampled row judges |
 | serializer | deck, every corner | walking one through all 16 latch-mux inputs, loaded by predrivers and output stage |
-| driver | deck, every corner, in `signoff/tx_driver.toml` | the output stage alone at code 10, its gates held through 100 Ω, into the channel: enable step, common-mode settling and the near-end outer level |
+| driver | deck, every corner, in `signoff/tx_driver.toml` | the output stage alone at code 10 through the package, its gates held through 100 Ω, into the channel: enable step, common-mode settling and the near-end outer level |
 
-The lane, window, step, level, comparator and serializer decks use ngspice's KLU solver (`.option klu`), where a comparison at tt and ss_cold gave the same figures within a small fraction of their margins, and the level sweep holds every node to ground through 1 TΩ (`.option rshunt`) so that each point converges (see the design failures, Lane program). No deck uses device bypass, which gave the lane a false operating point at ff_cold.
+The lane, window, step, level, comparator and serializer decks use ngspice's KLU solver (`.option klu`), where a comparison at tt and ss_cold gave the same figures within a small fraction of their margins, and the level sweep and the lane hold every node to ground through 1 TΩ (`.option rshunt`) so that each point converges (see the design failures, Lane program). No deck uses device bypass, which gave the lane a false operating point at ff_cold.
 
 Four planted faults are run by signoff, each a patch in tests/faults applied to a copy whose layout and extraction are built again:
 
