@@ -8,8 +8,9 @@ driver with common-mode feedback drives a 100 Ω back-terminated pad pair at a
 0.9 V common mode, and the lane trims its own four levels on chip by
 comparing each held level, in both input polarities, against a resistor
 ladder. After a power-down the lane wakes with its held codes in 28 word
-clocks (0.22 µs), and a full training from reset takes about 1,140 word
-clocks (9.1 µs).
+clocks (0.22 µs), and a full training from reset takes 840 word clocks
+(6.7 µs) in the sign-off runs and at most about 1,650 with every trial at its
+longest.
 
 The IP is two parts: tx_logic, synthesisable SystemVerilog for the standard
 cells of sky130_fd_sc_hd, and tx_lane, the transistor-level serializer,
@@ -150,10 +151,13 @@ bandgap voltage across an on-chip res_generic_po gives it: 96 µA at tt and
 benches make it from a bench voltage over a res_generic_po of the
 termination's own size (``benches/bench_iref.spice``). 96 µA rather than
 100 µA centres the window: the far end's 100 Ω does not follow the resistor,
-so the untrimmed swing still rises at ff_cold and falls at ss_hot, and with
-the reference at 90 and 110 % of its value the training must keep codes 3 to
-28 (rows training_flags_iref, rlm_iref and far_swing_iref, bench train at
-ss_hot and ff_cold).
+so the untrimmed swing still rises at ff_cold and falls at ss_hot. With the
+reference at 90 and 110 % of its value the training must end without a flag
+and hold the ratio and the far-end swing (rows training_flags_iref, rlm_iref
+and far_swing_iref, bench train at ss_hot and ff_cold). In the CI run of the
+Performance table it trained to codes 27 (ss_hot, 90 %) down to 2 (ff_cold,
+110 %), so ff_cold at 110 % sits two codes from the rail, one closer than the
+three that the plan aims for.
 
 The ladder references ref_top and ref_bot set the trimmed swing directly: an
 error of 1 % in their difference moves the near-end outer swing by 1 %, and an
@@ -334,73 +338,80 @@ Verilated logic on the model (model), and the logic's timing the routed block
    * - PRBS7 bit errors (bits compared)
      - extracted
      - 0
-     - 0 (290)
+     - 0 (288)
      - 0 (288)
      - 0 (288)
      - 0 (290)
    * - Far-end eye height, smallest of three (mV)
      - extracted
      - 45
-     - 92.9
-     - 86.5
-     - 93.5
-     - 91.2
+     - 90.7
+     - 86.3
+     - 92.6
+     - 92.0
    * - Far-end eye width (UI)
      - extracted
      - 0.35
-     - 0.779
-     - 0.738
-     - 0.818
-     - 0.806
+     - 0.783
+     - 0.747
+     - 0.822
+     - 0.813
    * - Far-end outer swing after trim (mVppd)
      - extracted
      - 450
-     - 479
-     - 477
-     - 481
-     - 470
+     - 468
+     - 472
+     - 473
+     - 469
    * - Level-mismatch ratio after trim (at code 16)
      - extracted
-     - 0.95
+     - 0.98
      - 0.993 (0.993)
-     - 0.985 (0.988)
+     - 0.988 (0.989)
      - 0.999 (0.999)
-     - 0.979 (1.000)
+     - 1.000 (1.000)
    * - Common mode while toggling (V)
      - extracted
      - 0.84 to 0.96
      - 0.888 to 0.909
-     - 0.886 to 0.910
-     - 0.894 to 0.899
-     - 0.890 to 0.909
+     - 0.888 to 0.911
+     - 0.895 to 0.900
+     - 0.890 to 0.908
+   * - Local supply ripple, worst domain (mV)
+     - extracted
+     - 50
+     - 9.3
+     - 9.2
+     - 8.4
+     - 9.6
    * - Enable to common mode within 20 mV (ns)
      - extracted
      - 200
-     - 27.9
-     - 32.4
-     - 55.8
-     - 41.0
+     - 28.4
+     - 37.1
+     - 59.9
+     - 37.8
    * - CMFB phase margin with the channel (deg)
      - extracted
      - 45
-     - 61.0
-     - 67.9
+     - 61.1
+     - 65.3
      - 62.3
-     - 56.5
-   * - Energy per bit (pJ/bit)
+     - 56.0
+   * - Energy per bit, through the package (pJ/bit)
      - extracted
      - 22 at tt
-     - 4.93
-     - 4.41
-     - 4.37
-     - 5.48
+     - 4.86
+     - 4.35
+     - 4.30
+     - 5.46
    * - Reset to trained (word clocks)
      - model
      - 2,000
-     - 1,139
-     - 1,158
-     - 1,196
-     - 1,158
+     - 840
+     - 840
+     - 840
+     - 840
    * - Idle to trained with held codes (word clocks)
      - model
      - 64
@@ -411,52 +422,75 @@ Verilated logic on the model (model), and the logic's timing the routed block
    * - Trained codes, MSB, LSB, comparator
      - model
      -
-     - 11, 11, 15
-     - 5, 4, 15
-     - 9, 9, 15
-     - 17, 16, 15
+     - 12, 12, 15
+     - 20, 20, 15
+     - 15, 15, 15
+     - 7, 7, 15
+   * - Trained codes with iref at 90 and 110 %
+     - model
+     -
+     -
+     - 27, 27 and 14, 14
+     -
+     - 12, 12 and 2, 2
    * - Model's eye height against the lane's (error)
      - model
      - 20 %
-     - 4.2 %
-     - 7.6 %
-     - 6.5 %
-     - 0.9 %
+     - 3.7 %
+     - 5.9 %
+     - 5.3 %
+     - 0.2 %
+   * - Comparator trim reach (mV)
+     - schematic
+     - 25
+     - 33.75
+     - 42.25
+     - 28.25
+     - 28.75
    * - Comparator offset after trim, mean of the swap states (mV)
      - schematic
      - 2
+     - 0.31
      - 0.16
-     - 0
-     - 0.16
-     - 0.16
+     - 0.47
+     - 0.47
+   * - Comparator slowest input path to 0.1 mV (ns)
+     - schematic
+     - 16
+     - 3.8
+     - 5.6
+     - 6.5
+     - 2.7
    * - Comparator decision from 1 mV (ns)
      - schematic
      - 2
-     - 1.43
-     - 1.89
-     - 1.88
-     - 1.09
+     - 1.41
+     - 1.87
+     - 1.81
+     - 1.08
    * - Serializer window margin (ps)
      - extracted
      - 100
      - 395
-     - 361
      - 360
-     - 421
+     - 358
+     - 419
    * - Logic's clock-to-output to the latch muxes (ns)
      - flow
      -
-     - 0.59
+     - 0.58
      - 1.31
      - 1.36
-     - 0.34
+     - 0.33
 
-The routed tx_logic has a worst setup slack of 0.166 ns at ss_100C_1v60 and a
-worst hold slack of 0.136 ns at ff_n40C_1v95 with the derates, and no routing
-or antenna violation. On eight mismatch samples at tt the trimmed ratio is
-0.981 to 0.998 and the far-end swing 467 to 484 mVppd, and on sixteen
-comparator samples the trimmed offset is 0 to 0.31 mV from 1.75 to 17.75 mV
-untrimmed. The output stage passes DRC and LVS and covers 40,446 µm².
+The routed tx_logic has a worst setup slack of 0.206 ns at ss_n40C_1v60 and
+a worst hold slack of 0.126 ns at ff_n40C_1v95 over the four judged Liberty
+corners with the derates, and no routing or antenna violation. On eight
+mismatch samples at tt the trimmed ratio is 0.980 to 0.998 and the far-end
+swing 461 to 471 mVppd. On sixteen comparator samples at tt the offset at
+code 16 spreads with a sigma of 4.30 mV and the trimmed offset is 0.31 to
+0.47 mV; on eight samples at each of ss_cold and ff_cold it is 0.47 to
+0.63 mV. The output stage passes DRC and LVS and covers 40,446 µm².
 
 The lane compares 288 to 290 bits at each corner, which shows no low error
 rate: ngspice's devices are silent in a transient. The model's error rate is
@@ -473,7 +507,7 @@ Plots
 .. image:: eye_ss_hot.png
 
 The far-end eyes of bench lane at tt and ss_hot, the corner with the smallest
-eye (extracted output stage), from an earlier CI run with the same figures.
+eye (extracted output stage, through the package), from the same CI run.
 
 .. image:: bathtub_tt.png
 

@@ -338,6 +338,15 @@ Whole CI run over its aim
   313 s alone on four threads, and the planted faults took 285 s after it. The flow itself was cut from 1,027 s to 522 s (Logic flow). No further
   cut was made.
 
+  With the margins (16 comparator samples at the cold corners, four train
+  runs with the reference current moved, the package in every deck that holds
+  the output stage or the serializer) the CI run took 2,578 s and then, with
+  the ladder's units split into strips, 2,299 s. The package raised the lane's
+  CPU seconds a simulated bit from 1.43 to 1.97 to 1.93 to 2.40. The
+  comparator's mismatch samples now leave out the figures that no sampled row
+  judges (46 to 94 s a sample in single runs, against 132 to 173 s), and the flow takes 747 s
+  now that its timing repair no longer churns. No further cut was made.
+
 Decks on the Sparse solver
   The run logs show that ngspice solved every deck with Sparse 1.3 unless the
   deck sets .option klu. On a 20 ns run of the lane deck at tt, KLU took 36 %
@@ -588,6 +597,23 @@ Dithered ratio search not kept
   own ratio (3 inner over outer) was 1.008 to 1.011, which puts the ratio's
   best LSB code 0.4 to 0.5 code from what the taps can show, so no dither
   reaches it there. The change was not kept.
+
+Ladder taps off their 3 to 1 ratio on mismatch samples
+  The first whole CI run on this logic trained every corner to a ratio of
+  0.988 or more, but mismatch samples 3 and 6 at tt to 0.979 and 0.974
+  (row rlm_98_mismatch). The training copies the ratio of the ladder's taps,
+  and one res_high_po strip a unit left 3 inner/outer of the taps 0.8 to
+  1.1 % off on the samples, most of it from the strips' heads (6.3 %/sqrt(w)
+  in the kit's models). Each unit is now four strips of w=2.82 l=16.6 in
+  parallel, the same 0.5 kOhm, about 0.2 % a unit. A train run of the eight
+  samples at tt then gave 0.980 to 0.998 (sample 3 0.998, sample 6 0.9805),
+  and the comparator's inner path at ss_cold still settled in 6.5 ns.
+
+Reference training stopped the logic bench
+  Under the planted Gray-map fault no training finishes, and the cases whose
+  codes are judged against a reference training on the same table threw, so
+  the logic bench exited as a bench that cannot run and signoff saw no figure
+  for logic_failures. A reference that does not train now fails its case.
 
 Outer level left by the ratio choice
   With the LSB code chosen for the ratio and no common move after it, a

@@ -1,6 +1,6 @@
 # ribtx4
 
-ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 32-bit word at 125 MHz, for the instrument links of a spacecraft payload chip. It runs from 1.8 V ±5 % over -50 to 125 °C. A current-steering bridge driver with common-mode feedback drives a 100 Ω back-terminated pad pair, and a comparator trims the four levels on chip against a resistor ladder, comparing each level in both input polarities so that its own offset cancels. The trim runs in the logic (tx_logic), and a bit-by-bit C++ model around the Verilated logic trains it in every bench from block figures simulated at the same corner. The output stage is drawn in Magic, and every bench that holds it simulates its extracted layout. The logic goes through the stock OpenROAD flow, and the lane takes its clock-to-output delays from the routed block.
+ribtx4 is a PAM4 transmitter lane for SKY130 that sends 4 Gb/s as 2 GBd from a 32-bit word at 125 MHz, for the instrument links of a spacecraft payload chip. It runs from 1.8 V ±5 % over -50 to 125 °C. A current-steering bridge driver with common-mode feedback drives a 100 Ω back-terminated pad pair, and a comparator trims the four levels on chip against a resistor ladder, comparing each level in both input polarities so that its own offset cancels. The trim runs in the logic (tx_logic), and a bit-by-bit C++ model around the Verilated logic trains it in every bench from block figures simulated at the same corner. The output stage is drawn in Magic, and every bench that holds it simulates its extracted layout. Every bench that holds the output stage or the serializer feeds it through a stated package (1 nH and 0.2 Ω a pin) with the IP's own decoupling, and its reference current follows the termination's resistor. The logic goes through the stock OpenROAD flow, and the lane takes its clock-to-output delays from the routed block.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, modes, timing, the figures over corners, and the SiGe original set beside this design with the four changes argued by simulation.
 
@@ -14,66 +14,70 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
                                                    v                     2 x 50 ohm termination, CMFB
                                                trim search                 |
                                                         padp/padn (200 fF) --> 15 cm flex + connector --> 200 fF, 100 ohm
+
+ tx_decap: 1 nF on vdd_ser/vss_ser, 200 pF on vdd_drv/vss_drv and on vdd_aux/vss_aux, 200 pF across the domains
+ iref: 96 uA R(tt, 27 C)/R(corner, temperature), +-10 %
 ```
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run` on `signoff/ribtx4.toml` and `signoff/tx_driver.toml` side by side, 2,148 s on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). In every bench that holds the output stage (wake, serializer, train and lane, and driver) it is simulated from its extracted layout, with the other blocks as schematics; signoff's own tables call such a run "schematic" because not every block is drawn. Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated, the comparator's from its schematic, and the logic's slacks from the routed block of the flow. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. Both configurations end SIGNOFF PASS; `signoff/pending` holds only the logic bench's listed miss.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone with an empty HOME (`signoff run` on `signoff/ribtx4.toml` and `signoff/tx_driver.toml` side by side, 2,299 s on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold (1.71 V, -50 °C) and ff_cold (1.89 V, -50 °C). In every bench that holds the output stage (wake, serializer, train and lane, and driver) it is simulated from its extracted layout, with the other blocks as schematics, the supplies through the package and the reference current following the termination's resistor; signoff's own tables call such a run "schematic" because not every block is drawn. Figures marked (model) come from the model with the Verilated logic on block figures that the same bench had just simulated, the comparator's from its schematic, and the logic's slacks from the routed block of the flow. Eye, energy and codes at corners without a row are printed by the lane program and gate nothing. `signoff/tx_driver.toml` ends SIGNOFF PASS and `signoff/ribtx4.toml` SIGNOFF OPEN: every transmitter row is met, and `signoff/pending` holds the receiver slice's rows and parts (not built yet), ESD and the strike campaign (not built yet), and the logic bench's listed misses.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (290) | 0 (288) | 0 (288) | 0 (290) |
-| Far-end eye height, smallest of three (mV) | at least 45 at ss | 92.9 | 86.5 | 93.5 | 91.2 |
-| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.779 | 0.738 | 0.818 | 0.806 |
-| Model's eye height and its error (model) | within 20 % | 96.7, 4.2 % | 93.1, 7.6 % | 99.6, 6.5 % | 90.4, 0.9 % |
-| Model's eye width and its error (model) | within 20 % | 0.797, 2.3 % | 0.753, 2.1 % | 0.825, 0.8 % | 0.818, 1.4 % |
-| Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.888 | 0.886 | 0.894 | 0.890 |
-| Common mode while toggling, highest symbol (V) | at most 0.96 | 0.909 | 0.910 | 0.899 | 0.909 |
-| Energy per bit (pJ/bit) | at most 22 at tt | 4.93 | 4.41 | 4.37 | 5.48 |
-| Trained codes, MSB, LSB and comparator (model) | | 11, 11, 15 | 5, 4, 15 | 9, 9, 15 | 17, 16, 15 |
-| Reset to trained (word clocks, model) | at most 2,000 | 1,139 | 1,158 | 1,196 | 1,158 |
+| PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (288) | 0 (288) | 0 (288) | 0 (290) |
+| Far-end eye height, smallest of three (mV) | at least 45 at ss | 90.7 | 86.3 | 92.6 | 92.0 |
+| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.783 | 0.747 | 0.822 | 0.813 |
+| Model's eye height and its error (model) | within 20 % | 94.0, 3.7 % | 91.3, 5.9 % | 97.5, 5.3 % | 92.2, 0.2 % |
+| Model's eye width and its error (model) | within 20 % | 0.802, 2.5 % | 0.753, 0.8 % | 0.827, 0.6 % | 0.831, 2.3 % |
+| Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.888 | 0.888 | 0.895 | 0.890 |
+| Common mode while toggling, highest symbol (V) | at most 0.96 | 0.909 | 0.911 | 0.900 | 0.908 |
+| Energy per bit, through the package (pJ/bit) | at most 22 at tt | 4.86 | 4.35 | 4.30 | 5.46 |
+| Local supply ripple while toggling, worst domain (mV) | at most 50 | 9.3 | 9.2 | 8.4 | 9.6 |
+| Trained codes, MSB, LSB and comparator (model) | | 12, 12, 15 | 20, 20, 15 | 15, 15, 15 | 7, 7, 15 |
+| Reset to trained (word clocks, model) | at most 2,000 | 840 | 840 | 840 | 840 |
 | Idle to trained with held codes (word clocks, model) | at most 64 (stretch 32) | 28 | 28 | 28 | 28 |
 | Training flags left (model) | 0 | 0 | 0 | 0 | 0 |
-| Far-end outer swing after trim (mVppd) | at least 450 | 479 | 477 | 481 | 470 |
-| Level-mismatch ratio after trim | at least 0.95 (stretch 0.98) | 0.993 | 0.985 | 0.999 | 0.979 |
-| Level-mismatch ratio at code 16 | printed | 0.993 | 0.988 | 0.999 | 1.000 |
-| Code-step settling, Vpad (1 + g dVcm) to 0.2 mV (ns) | within W, 128 ns | 19.5 | 33.7 | 22.8 | 22.4 |
-| Enable settling, train bench (ns) | within the wake wait, 200 ns | 32.6 | 33.3 | 61.4 | 45.9 |
-| Enable to common mode within 20 mV, wake bench (ns) | at most 200 | 27.9 | 32.4 | 55.8 | 41.0 |
-| Enable to common mode within 20 mV, output stage alone, driver bench (ns) | at most 200 | 27.8 | 32.3 | 55.8 | 41.0 |
-| CMFB phase margin with the channel (deg) | at least 45 | 61.0 | 67.9 | 62.3 | 56.5 |
-| Tail and top-source excursion (mV) | at most 150 (stretch) | 65 | 57 | 119 | 99 |
+| Far-end outer swing after trim (mVppd) | at least 450 | 468 | 472 | 473 | 469 |
+| Level-mismatch ratio after trim | at least 0.98 | 0.993 | 0.988 | 0.999 | 1.000 |
+| Level-mismatch ratio at code 16 | printed | 0.993 | 0.989 | 0.999 | 1.000 |
+| Code-step settling, Vpad (1 + g dVcm) to 0.2 mV (ns) | within W, 80 ns | 20.2 | 37.5 | 19.4 | 24.7 |
+| Enable settling, train bench (ns) | within the wake wait, 200 ns | 33.0 | 35.9 | 65.7 | 36.8 |
+| Enable to common mode within 20 mV, wake bench (ns) | at most 200 | 28.4 | 37.1 | 59.9 | 37.8 |
+| CMFB phase margin with the channel (deg) | at least 45 | 61.1 | 65.3 | 62.3 | 56.0 |
+| Tail and top-source excursion, against the board's ground (mV) | at most 150 (stretch) | 78 | 61 | 102 | 89 |
 | Serializer bits out of place | 0 | 0 | 0 | 0 | 0 |
-| Serializer window margin (ps) | at least 100 (stretch) | 395 | 361 | 360 | 421 |
-| Logic's clock-to-output to the latch muxes (ns, flow) | | 0.59 | 1.31 | 1.36 | 0.34 |
+| Serializer window margin (ps) | at least 100 (stretch) | 395 | 360 | 358 | 419 |
+| Logic's clock-to-output to the latch muxes (ns, flow) | | 0.58 | 1.31 | 1.36 | 0.33 |
 | Comparator wrong averaged decisions | 0 | 0 | 0 | 0 | 0 |
-| Comparator offset after trim, mean of the swap states (mV) | at most 2 on 16 samples | 0.16 | 0 | 0.16 | 0.16 |
-| Comparator largest single-state offset (mV) | printed | 1.72 | 1.72 | 1.41 | 1.72 |
-| Comparator slowest input path to 0.1 mV (ns) | within Wc, 16 ns | 4.7 | 6.6 | 7.5 | 3.6 |
-| Comparator decision from 1 mV (ns) | 2 | 1.43 | 1.89 | 1.88 | 1.09 |
-| Lane CPU seconds per simulated bit | | 1.71 | 1.46 | 1.43 | 1.97 |
+| Comparator trim reach, smaller of codes 0 and 31 (mV) | at least 25 | 33.75 | 42.25 | 28.25 | 28.75 |
+| Comparator offset after trim, mean of the swap states (mV) | at most 2 | 0.31 | 0.16 | 0.47 | 0.47 |
+| Comparator largest single-state offset (mV) | printed | 2.66 | 2.97 | 2.34 | 2.34 |
+| Comparator slowest input path to 0.1 mV (ns) | within Wc, 16 ns | 3.8 | 5.6 | 6.5 | 2.7 |
+| Comparator decision from 1 mV (ns) | 2 | 1.41 | 1.87 | 1.81 | 1.08 |
+| Lane CPU seconds per simulated bit | | 2.08 | 1.93 | 2.00 | 2.40 |
 
-The bench flow routed tx_logic with no violation left by the router and no net in antenna violation, with a worst setup slack of 0.166 ns (ss_100C_1v60) and a worst hold slack of 0.136 ns (ff_n40C_1v95), 5 % derates included; ss_n40C_1v60, printed only, shows -1.324 ns of setup slack (see Logic flow). The output stage's own configuration passed DRC (the kit's KLayout deck and Magic's full rules, antennas not run), LVS (Magic and Netgen), the extraction check and its driver bench at the four corners; its area is 40,446 µm².
+With the reference current 10 % low and high (bench train, row training_flags_iref, rlm_iref and far_swing_iref), the logic trained without a flag to codes 27 and 27 (0.9) and 14 and 14 (1.1) at ss_hot, with ratios of 0.988 and 0.989 and far-end swings of 470 and 471 mVppd, and to codes 12 and 12 (0.9) and 2 and 2 (1.1) at ff_cold, with ratios of 1.000 and far-end swings of 462 and 467 mVppd. ff_cold at 110 % sits two codes from the rail, one closer than the plan's window of three.
 
-On the eight mismatch samples at tt the logic's codes give a trimmed level-mismatch ratio of 0.981 to 0.998 (0.988 to 0.999 at code 16) and a far-end swing of 467 to 484 mVppd, with no flag and 1,120 to 1,215 word clocks from reset to trained. On the sixteen comparator samples the averaged offset after trim is 0 to 0.31 mV, with the untrimmed offset at 1.75 to 17.75 mV and trim codes 3 to 23. The bisections resolve 0.16 mV. The logic bench ran 63 cases with no failure and one listed miss (the half-wait case, in `signoff/pending`), and the Icarus reset test found no unknown output. All four planted faults were caught: the Gray map written as binary failed logic_failures, the open trim segment left training flags, the swapped CMFB inputs left the common mode at a rail and gave no settling time, and the missing centre-tap contact failed LVS.
+The bench flow routed tx_logic with no violation left by the router and no net in antenna violation, with a worst setup slack of 0.206 ns (ss_n40C_1v60) and a worst hold slack of 0.126 ns (ff_n40C_1v95) over the four judged Liberty corners, 5 % derates included. The output stage's own configuration passed DRC (the kit's KLayout deck and Magic's full rules, antennas not run), LVS (Magic and Netgen), the extraction check and its driver bench at the four corners; its area is 40,446 µm².
 
-At ff_cold, and on sample 8 at tt, the trained codes give a lower level-mismatch ratio (0.979 and 0.981) than code 16 (1.000 and 0.992); each meets the row, and ff_cold misses the stretch row of 0.98.
+On the eight mismatch samples at tt the logic's codes give a trimmed level-mismatch ratio of 0.980 to 0.998 (0.985 to 0.996 at code 16) and a far-end swing of 461 to 471 mVppd, with no flag and 840 word clocks from reset to trained. On the sixteen comparator samples at tt the offset at code 16 spreads with a sigma of 4.30 mV (row comparator_offset_sigma, at most 5), and the averaged offset after trim is 0.31 to 0.47 mV; on the eight samples at each of ss_cold and ff_cold it is 0.47 to 0.63 mV. The bisections resolve 0.16 mV. The logic bench ran 128 cases with no failure and ten listed misses (in `signoff/pending`), and the Icarus reset test found no unknown output. All four planted faults were caught: the Gray map written as binary failed logic_failures, the open trim segment left training flags, the swapped CMFB inputs left the common mode at a rail and gave no settling time, and the missing centre-tap contact failed LVS.
 
 The lane compares 288 to 290 bits at each corner. That count shows no low error rate: ngspice's devices are silent in a transient, so a clean run says only that no bit was lost in the window. The model's bit-error rate is an estimate, printed as 0 at every corner with 1 mV rms noise and 2 ps rms random jitter assumed at the far end; its bathtub at tt (`make bathtub`, 0.58 UI open at 1e-12) is in the datasheet.
 
 | Bench | Runs | Wall time of one run (s) |
 |---|---|---|
-| lane | 4 corners | 827 to 1,057 |
-| train | 4 corners, 8 samples | 173 to 624 |
-| comparator | 4 corners, 16 samples | 97 to 166 |
-| serializer | 4 corners | 157 to 182 |
-| wake | 4 corners | 46 to 61 |
+| lane | 4 corners | 958 to 1,136 |
+| train | 4 corners, 8 samples, 4 iref runs | 193 to 659 |
+| comparator | 4 corners, 16 samples at tt, 8 at each of ss_cold and ff_cold | 58 to 148 |
+| serializer | 4 corners | 166 to 236 |
+| wake | 4 corners | 41 to 63 |
 | driver | 4 corners | in `signoff/tx_driver.toml` |
-| flow | once | 620 |
-| logic | once | 2 |
-| faults | 3 in `signoff/ribtx4.toml`, 1 in `signoff/tx_driver.toml` | 285 for the three, 31 for the one |
+| flow | once | 747 |
+| logic | once | 22 |
+| faults | 3 in `signoff/ribtx4.toml`, 1 in `signoff/tx_driver.toml` | 310 for the three, 31 for the one |
 
-The whole run took 2,148 s (35.8 minutes) on 8 cores, over the 30-minute aim. signoff started the flow after the comparator's samples, 1,155 s into the sign-off, and it ran alone for its last 313 s; the faults took 285 s after it. The times are those of the run folders' files in that CI run. Two earlier CI runs of the same design, with other flow runs sharing the machine, took 38 and 53 minutes and gave the same figures.
+The whole run took 2,299 s (38.3 minutes) on 8 cores, over the 30-minute aim. The margins added 16 comparator samples at the cold corners, four train runs with the reference current moved and the package in every deck that holds the output stage or the serializer, which raised the lane's CPU seconds a simulated bit from 1.43 to 1.97 to 1.93 to 2.40; the comparator's mismatch samples were shortened to the figures their rows judge, and the flow fell to 747 s now that its timing repair does not churn. The times are those of the run folders' files in that CI run. An earlier CI run of this revision, before the ladder's units were split into matched strips, took 2,578 s and failed rlm_98_mismatch on two samples and the Gray-map fault's check, whose logic bench stopped without a figure (design failures, Training).
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
@@ -81,7 +85,7 @@ The whole run took 2,148 s (35.8 minutes) on 8 cores, over the 30-minute aim. si
 
 ![Training at tt](doc/training_tt.png)
 
-The plots come from the second of those earlier CI runs, whose figures are the same (`make plots`): the far-end eyes of bench lane at tt and at ss_hot, the corner with the smallest eye (extracted output stage), and the training trace of bench train at tt (model). The model's bathtub at tt (`doc/bathtub_tt.png`, `make bathtub`) is drawn from that run's lane at tt. The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
+The plots come from that run (`make plots`): the far-end eyes of bench lane at tt and at ss_hot, the corner with the smallest eye (extracted output stage, through the package), and the training trace of bench train at tt (model). The model's bathtub at tt (`doc/bathtub_tt.png`, `make bathtub`) is drawn from that run's lane at tt. The channel's loss, from the channel test's .ac run of the channel model alone, is 1.87 dB at 0.5 GHz, 2.50 dB at 1 GHz, 3.74 dB at 2 GHz and 6.16 dB at 4 GHz (`doc/channel_loss.png`).
 
 ## Using it
 
