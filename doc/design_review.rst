@@ -364,8 +364,8 @@ Logic-bench cases are named as the bench ``logic`` prints them
      - make lane overwrote a committed plot.
      - minor
      - make lane writes its eye plot under build/lane.
-     - make lane in a fresh clone leaves git status clean (not run whole in
-       this revision; scripts/lane.sh writes only under its run folder).
+     - make lane in a fresh clone of this revision ran to the end (0 errors in
+       288 bits at tt, plot in build/lane) and left git status clean.
    * - G1
      - A constant reference current cannot hold plus or minus 10 % at ss_hot.
      - serious
