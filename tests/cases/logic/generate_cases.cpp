@@ -501,31 +501,25 @@ int main(int argc, char** argv) {
             }
 
             // Per-state trip shifts: the codes' own limit, the pull's, and past it
+            const auto write_shift_case = [&](const std::string& name, double shift_v, const std::string& reach,
+                                              const json& expect) {
+                BlockFigures shifted = nominal;
+                set_trip_shift(shifted, shift_v);
+                write_cases(folder, name, shifted, "per-state trip shift of +-" + millivolts(shift_v) + ", " + reach,
+                            json::array({case_entry(name, "state offsets", {{"noise_rms_v", 0.0}}, expect)}));
+            };
             const double limit_v = largest_shift(corner, false);
-            BlockFigures at_limit = nominal;
-            set_trip_shift(at_limit, limit_v);
-            write_cases(folder, "state_offset_limit_" + c, at_limit,
-                        "per-state trip shift of +-" + millivolts(limit_v) + ", the largest the codes absorb at " + c,
-                        json::array({case_entry("state_offset_limit_" + c, "state offsets", {{"noise_rms_v", 0.0}},
-                                                {{"trained", true}, {"fault_flags", 0}, {"pulled", false},
-                                                 {"half_step", true}})}));
+            write_shift_case("state_offset_limit_" + c, limit_v, "the largest the codes absorb at " + c,
+                             {{"trained", true}, {"fault_flags", 0}, {"pulled", false}, {"half_step", true}});
             const double pull_limit_v = largest_shift(corner, true);
             const double pulled_v = 0.5 * (limit_v + pull_limit_v);
-            BlockFigures pulled = nominal;
-            set_trip_shift(pulled, pulled_v);
-            write_cases(folder, "state_offset_pulled_" + c, pulled,
-                        "per-state trip shift of +-" + millivolts(pulled_v) +
-                            ", beyond what the codes absorb and inside the pull's reach at " + c,
-                        json::array({case_entry("state_offset_pulled_" + c, "state offsets", {{"noise_rms_v", 0.0}},
-                                                {{"trained", true}, {"fault_flags", 0}, {"pulled", true},
-                                                 {"half_step", true}, {"max_reset_to_trained_wclk", 2000}})}));
-            BlockFigures at_pull_limit = nominal;
-            set_trip_shift(at_pull_limit, pull_limit_v);
-            write_cases(folder, "state_offset_pull_limit_" + c, at_pull_limit,
-                        "per-state trip shift of +-" + millivolts(pull_limit_v) + ", the largest the pull absorbs at " + c,
-                        json::array({case_entry("state_offset_pull_limit_" + c, "state offsets", {{"noise_rms_v", 0.0}},
-                                                {{"trained", true}, {"fault_flags", 0}, {"pulled", true},
-                                                 {"max_reset_to_trained_wclk", 2000}})}));
+            write_shift_case("state_offset_pulled_" + c, pulled_v,
+                             "beyond what the codes absorb and inside the pull's reach at " + c,
+                             {{"trained", true}, {"fault_flags", 0}, {"pulled", true}, {"half_step", true},
+                              {"max_reset_to_trained_wclk", 2000}});
+            write_shift_case("state_offset_pull_limit_" + c, pull_limit_v, "the largest the pull absorbs at " + c,
+                             {{"trained", true}, {"fault_flags", 0}, {"pulled", true},
+                              {"max_reset_to_trained_wclk", 2000}});
             const double beyond_v = pull_limit_v + 10e-6;
             const Emulation beyond_emulation = emulate_training(corner, beyond_v);
             if (beyond_emulation.ending == Ending::trained)
