@@ -29,18 +29,18 @@ rrx_far_trim_high rx_far_trim_high rx_far_vdd 1k $ trim MSB, standard-cell outpu
 rrx_far_trim_low rx_far_trim_low rx_far_vss 1k $ trim bits 4 to 0, the same
 
 * Slicers, s = 3p + j with the kinds of rx_lane
-xrx_far_slicer0 farp farn rx_far_tn rx_far_tp rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q0 rx_far_qb0 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer1 farp farn rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q1 rx_far_qb1 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer2 farp farn rx_far_tp rx_far_tn rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q2 rx_far_qb2 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer3 farp farn rx_far_tn rx_far_tp rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q3 rx_far_qb3 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer4 farp farn rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q4 rx_far_qb4 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer5 farp farn rx_far_tp rx_far_tn rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q5 rx_far_qb5 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer6 farp farn rx_far_tn rx_far_tp rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q6 rx_far_qb6 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer7 farp farn rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q7 rx_far_qb7 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer8 farp farn rx_far_tp rx_far_tn rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q8 rx_far_qb8 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer9 farp farn rx_far_tn rx_far_tp rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q9 rx_far_qb9 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer10 farp farn rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q10 rx_far_qb10 rx_far_vdd rx_far_vss rx_slicer
-xrx_far_slicer11 farp farn rx_far_tp rx_far_tn rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q11 rx_far_qb11 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer0 farp farn rx_far_tn rx_far_tp rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q0 rx_far_qb0 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer1 farp farn rx_far_tc rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q1 rx_far_qb1 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer2 farp farn rx_far_tp rx_far_tn rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q2 rx_far_qb2 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer3 farp farn rx_far_tn rx_far_tp rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q3 rx_far_qb3 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer4 farp farn rx_far_tc rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q4 rx_far_qb4 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer5 farp farn rx_far_tp rx_far_tn rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q5 rx_far_qb5 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer6 farp farn rx_far_tn rx_far_tp rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q6 rx_far_qb6 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer7 farp farn rx_far_tc rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q7 rx_far_qb7 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer8 farp farn rx_far_tp rx_far_tn rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q8 rx_far_qb8 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer9 farp farn rx_far_tn rx_far_tp rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q9 rx_far_qb9 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer10 farp farn rx_far_tc rx_far_tc rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q10 rx_far_qb10 rx_far_vdd rx_far_vss rx_slicer
+xrx_far_slicer11 farp farn rx_far_tp rx_far_tn rx_far_tc rx_far_trim_high rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_trim_low rx_far_ck rx_far_q11 rx_far_qb11 rx_far_vdd rx_far_vss rx_slicer
 
 * Wire loads as in rx_lane
 crx_far_wire_farp farp rx_far_vss 60f $ pads to twelve slicers, 400 um

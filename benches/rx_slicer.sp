@@ -122,9 +122,9 @@ rupper_1 upper_1_source upper_1 50
 rupper_0 upper_0_source upper_0 50
 
 * Slicers of the three kinds on phase 0
-xlower lower_inp lower_inn tn tp lower_5 lower_4 lower_3 lower_2 lower_1 lower_0 ck0 lower_q lower_qb vdd 0 rx_slicer
-xcentre centre_inp centre_inn tc tc centre_5 centre_4 centre_3 centre_2 centre_1 centre_0 ck0 centre_q centre_qb vdd 0 rx_slicer
-xupper upper_inp upper_inn tp tn upper_5 upper_4 upper_3 upper_2 upper_1 upper_0 ck0 upper_q upper_qb vdd 0 rx_slicer
+xlower lower_inp lower_inn tn tp tc lower_5 lower_4 lower_3 lower_2 lower_1 lower_0 ck0 lower_q lower_qb vdd 0 rx_slicer
+xcentre centre_inp centre_inn tc tc tc centre_5 centre_4 centre_3 centre_2 centre_1 centre_0 ck0 centre_q centre_qb vdd 0 rx_slicer
+xupper upper_inp upper_inn tp tn tc upper_5 upper_4 upper_3 upper_2 upper_1 upper_0 ck0 upper_q upper_qb vdd 0 rx_slicer
 
 * Demux inputs on q
 xlower_load_n lower_load lower_q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -199,10 +199,11 @@ let read = 1.95n
 
 * Clock edges
 * The p0 edge for the sampling instant is the first after 6 ns, and its ck0 edge the first one
-* at least phase_code steps of 31.25 ps later, so the figure rises with the code.
+* at least phase_code steps of 31.25 ps after that p0 edge, so the figure rises with the code.
+* Search ck0 from the p0 edge found, not from 6 ns: a slow corner's ck0 edge of the p0 edge
+* before falls between the two and would give the delay less one period.
 echo "rx_slicer: clock edges"
 let p0_start = 6n
-let ck0_start = p0_start + phase_code*31.25p
 tran $&step 12n 0 $&step
 set run = $curplot
 setplot $keep
@@ -217,9 +218,11 @@ let crossing = vector(3)
 let crossing_from = vector(3)
 let crossing_from[0] = p0_start
 let crossing_from[1] = warm
-let crossing_from[2] = ck0_start
 let which = 0
 while which lt 3
+  if which eq 2
+    let crossing_from[2] = crossing[0] + phase_code*31.25p
+  end
   if which eq 0
     let high = p0_high
     let wave = p0_wave

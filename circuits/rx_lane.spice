@@ -36,18 +36,18 @@ xclkbuf270 q270 ck270 ckb270 vdd_rx vss_rx rx_clkbuf
 
 * Slicers
 * The lower kind takes the taps crossed, so its threshold is -Vt.
-xslicer0 farp farn tn tp t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 ck0 s0 sb0 vdd_rx vss_rx rx_slicer $ lower, phase 0
-xslicer1 farp farn tc tc t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 ck0 s1 sb1 vdd_rx vss_rx rx_slicer $ centre, phase 0
-xslicer2 farp farn tp tn t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 ck0 s2 sb2 vdd_rx vss_rx rx_slicer $ upper, phase 0
-xslicer3 farp farn tn tp t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 ck90 s3 sb3 vdd_rx vss_rx rx_slicer $ lower, phase 90
-xslicer4 farp farn tc tc t4_5 t4_4 t4_3 t4_2 t4_1 t4_0 ck90 s4 sb4 vdd_rx vss_rx rx_slicer $ centre, phase 90
-xslicer5 farp farn tp tn t5_5 t5_4 t5_3 t5_2 t5_1 t5_0 ck90 s5 sb5 vdd_rx vss_rx rx_slicer $ upper, phase 90
-xslicer6 farp farn tn tp t6_5 t6_4 t6_3 t6_2 t6_1 t6_0 ck180 s6 sb6 vdd_rx vss_rx rx_slicer $ lower, phase 180
-xslicer7 farp farn tc tc t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 ck180 s7 sb7 vdd_rx vss_rx rx_slicer $ centre, phase 180
-xslicer8 farp farn tp tn t8_5 t8_4 t8_3 t8_2 t8_1 t8_0 ck180 s8 sb8 vdd_rx vss_rx rx_slicer $ upper, phase 180
-xslicer9 farp farn tn tp t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 ck270 s9 sb9 vdd_rx vss_rx rx_slicer $ lower, phase 270
-xslicer10 farp farn tc tc t10_5 t10_4 t10_3 t10_2 t10_1 t10_0 ck270 s10 sb10 vdd_rx vss_rx rx_slicer $ centre, phase 270
-xslicer11 farp farn tp tn t11_5 t11_4 t11_3 t11_2 t11_1 t11_0 ck270 s11 sb11 vdd_rx vss_rx rx_slicer $ upper, phase 270
+xslicer0 farp farn tn tp tc t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 ck0 s0 sb0 vdd_rx vss_rx rx_slicer $ lower, phase 0
+xslicer1 farp farn tc tc tc t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 ck0 s1 sb1 vdd_rx vss_rx rx_slicer $ centre, phase 0
+xslicer2 farp farn tp tn tc t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 ck0 s2 sb2 vdd_rx vss_rx rx_slicer $ upper, phase 0
+xslicer3 farp farn tn tp tc t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 ck90 s3 sb3 vdd_rx vss_rx rx_slicer $ lower, phase 90
+xslicer4 farp farn tc tc tc t4_5 t4_4 t4_3 t4_2 t4_1 t4_0 ck90 s4 sb4 vdd_rx vss_rx rx_slicer $ centre, phase 90
+xslicer5 farp farn tp tn tc t5_5 t5_4 t5_3 t5_2 t5_1 t5_0 ck90 s5 sb5 vdd_rx vss_rx rx_slicer $ upper, phase 90
+xslicer6 farp farn tn tp tc t6_5 t6_4 t6_3 t6_2 t6_1 t6_0 ck180 s6 sb6 vdd_rx vss_rx rx_slicer $ lower, phase 180
+xslicer7 farp farn tc tc tc t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 ck180 s7 sb7 vdd_rx vss_rx rx_slicer $ centre, phase 180
+xslicer8 farp farn tp tn tc t8_5 t8_4 t8_3 t8_2 t8_1 t8_0 ck180 s8 sb8 vdd_rx vss_rx rx_slicer $ upper, phase 180
+xslicer9 farp farn tn tp tc t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 ck270 s9 sb9 vdd_rx vss_rx rx_slicer $ lower, phase 270
+xslicer10 farp farn tc tc tc t10_5 t10_4 t10_3 t10_2 t10_1 t10_0 ck270 s10 sb10 vdd_rx vss_rx rx_slicer $ centre, phase 270
+xslicer11 farp farn tp tn tc t11_5 t11_4 t11_3 t11_2 t11_1 t11_0 ck270 s11 sb11 vdd_rx vss_rx rx_slicer $ upper, phase 270
 
 * Demux and rck250
 xdemux s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 ck0 ck90 ck180 ck270 rck250

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "measure/measure.hpp"
+#include "measure/trace.hpp"
 #include "model/model.hpp"
 
 namespace fs = std::filesystem;
@@ -58,18 +59,6 @@ TrainedCodes trained_codes(const fs::path& path) {
         throw std::runtime_error(path.string() + " ends in " + field("state") +
                                  ", so the logic holds no trained codes");
     return {std::stoi(field("trim_m")), std::stoi(field("trim_l"))};
-}
-
-// PRBS7 from seed 0x7f, two bits a symbol with the MSB first, as the data path sends it
-std::vector<int> prbs7_symbols(int count) {
-    Prbs7 generator(0x7f);
-    std::vector<int> levels(count);
-    for (int& level : levels) {
-        const int msb = generator.next();
-        const int lsb = generator.next();
-        level = gray_to_level(msb, lsb);
-    }
-    return levels;
 }
 
 const char* eye_name(int eye) {

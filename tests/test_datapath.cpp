@@ -4,17 +4,13 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "measure/measure.hpp"
 #include "measure/waveform.hpp"
-#include "support/scratch.hpp"
-
-namespace fs = std::filesystem;
+#include "support/cosim.hpp"
 
 namespace {
 
@@ -23,19 +19,10 @@ constexpr double threshold = 0.9;
 constexpr double tco = 0.8e-9;
 constexpr double output_delay_tolerance = 30e-12;
 
-// Crossings of the threshold, linearly interpolated
+// Crossings of the threshold
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
                               bool rising) {
-    std::vector<double> result;
-    for (size_t i = 1; i < time.size(); ++i) {
-        bool before = value[i - 1] >= threshold;
-        bool after = value[i] >= threshold;
-        if (before != after && after == rising) {
-            double fraction = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
-            result.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
-        }
-    }
-    return result;
+    return ribtx4::testing::threshold_crossings(time, value, threshold, rising);
 }
 
 std::string stream_name(char stream, int bit) {
@@ -45,35 +32,7 @@ std::string stream_name(char stream, int bit) {
 }  // namespace
 
 TEST_CASE("co-simulated data path sends PRBS7 as Gray symbols, bit k in UI k", "[datapath]") {
-    const fs::path root = RIBTX4_ROOT;
-    const fs::path vvp = root / "build" / "rtl" / "tx_datapath.vvp";
-    const fs::path deck = root / "tests" / "cases" / "datapath_cosim.sp";
-    INFO("compiled data path " << vvp.string());
-    REQUIRE(fs::exists(vvp));
-
-    // Run folder with the .vvp under the name the deck gives
-    const ribtx4::testing::ScratchFolder scratch("ribtx4_datapath");
-    const fs::path& run = scratch.path();
-    fs::create_symlink(vvp, run / "tx_datapath.vvp");
-
-    std::cout << "datapath: running ngspice on " << deck.string() << " in " << run.string() << std::endl;
-    const int status = ribtx4::testing::run_ngspice(scratch, deck, "", "ngspice.log");
-    INFO("ngspice log " << (run / "ngspice.log").string());
-    REQUIRE(status == 0);
-
-    // Any ngspice error voids the run
-    std::ifstream log(run / "ngspice.log");
-    std::vector<std::string> error_lines;
-    for (std::string line; std::getline(log, line);)
-        if (line.find("rror") != std::string::npos)
-            error_lines.push_back(line);
-    INFO("first error: " << (error_lines.empty() ? std::string("none") : error_lines.front()));
-    REQUIRE(error_lines.empty());
-
-    std::cout << "datapath: reading the raw file" << std::endl;
-    const auto plots = ribtx4::read_raw((run / "datapath_cosim.raw").string());
-    REQUIRE(plots.size() == 1);
-    const auto& plot = plots.front();
+    const auto plot = ribtx4::testing::run_cosimulation(RIBTX4_ROOT, "tx_datapath.vvp", "datapath_cosim.sp", "datapath");
     const auto& time = plot.vector("time");
     const auto clock_rises = crossings(time, plot.vector("v(ck250)"), true);
     const auto reset_rises = crossings(time, plot.vector("v(rst_n)"), true);

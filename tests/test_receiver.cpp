@@ -9,6 +9,9 @@
 #include <stdexcept>
 #include <vector>
 
+#include "measure/measure.hpp"
+#include "measure/trace.hpp"
+
 using namespace ribtx4;
 using Catch::Approx;
 
@@ -17,6 +20,7 @@ namespace {
 // Each of the 16 level pairs once, cyclic
 const std::vector<int> every_transition{0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3};
 const std::array<double, 4> volts{-0.3, -0.1, 0.1, 0.3};
+constexpr double ui = 0.5e-9;
 
 struct Waveform {
     std::vector<double> time;
@@ -52,15 +56,20 @@ std::vector<int> repeat(const std::vector<int>& pattern, int times)
     return out;
 }
 
+// Eye span of every transition three times over, held with the given edge and delay
+EyeSpan held_span(double rise, double delay)
+{
+    const auto symbols = repeat(every_transition, 3);
+    const Waveform wave = held_symbols(symbols, ui, rise, delay);
+    return measure_eye_span(wave.time, wave.value, 0, ui, symbols);
+}
+
 }  // namespace
 
 TEST_CASE("eye span of held symbols sits in the middle of the UI")
 {
     std::cout << "test_receiver: eye span, no delay\n";
-    const double ui = 0.5e-9;
-    const auto symbols = repeat(every_transition, 3);
-    const Waveform wave = held_symbols(symbols, ui, 0.02, 0);
-    const EyeSpan span = measure_eye_span(wave.time, wave.value, 0, ui, symbols);
+    const EyeSpan span = held_span(0.02, 0);
     // Every eye closes where a full swing is three quarters through its edge, rise/4 past a boundary
     CHECK(span.middle_ui() == Approx(0.5).margin(0.002));
     CHECK(span.width_ui() == Approx(0.99).margin(0.002));
@@ -70,21 +79,14 @@ TEST_CASE("eye span of held symbols sits in the middle of the UI")
 TEST_CASE("eye span follows a late waveform, not an early one")
 {
     std::cout << "test_receiver: eye span, delays of +0.2 and -0.3 UI\n";
-    const double ui = 0.5e-9;
-    const auto symbols = repeat(every_transition, 3);
-    const Waveform late = held_symbols(symbols, ui, 0.02, 0.2);
-    CHECK(measure_eye_span(late.time, late.value, 0, ui, symbols).middle_ui() == Approx(0.7).margin(0.002));
-    const Waveform early = held_symbols(symbols, ui, 0.02, -0.3);
-    CHECK(measure_eye_span(early.time, early.value, 0, ui, symbols).middle_ui() == Approx(0.2).margin(0.002));
+    CHECK(held_span(0.02, 0.2).middle_ui() == Approx(0.7).margin(0.002));
+    CHECK(held_span(0.02, -0.3).middle_ui() == Approx(0.2).margin(0.002));
 }
 
 TEST_CASE("eye span of slow edges is narrower")
 {
     std::cout << "test_receiver: eye span, 40 % edges\n";
-    const double ui = 0.5e-9;
-    const auto symbols = repeat(every_transition, 3);
-    const Waveform wave = held_symbols(symbols, ui, 0.4, 0);
-    const EyeSpan span = measure_eye_span(wave.time, wave.value, 0, ui, symbols);
+    const EyeSpan span = held_span(0.4, 0);
     CHECK(span.middle_ui() == Approx(0.5).margin(0.002));
     CHECK(span.width_ui() == Approx(0.8).margin(0.002));
 }
@@ -92,7 +94,6 @@ TEST_CASE("eye span of slow edges is narrower")
 TEST_CASE("eye span fails on wrong symbols, a short waveform and garbled time")
 {
     std::cout << "test_receiver: eye span failures\n";
-    const double ui = 0.5e-9;
     const auto symbols = repeat(every_transition, 3);
     const Waveform wave = held_symbols(symbols, ui, 0.02, 0);
     std::vector<int> swapped = symbols;
@@ -153,4 +154,47 @@ TEST_CASE("nearest code picks the closest entry and the lower of a tie")
     const std::vector<double> falling(rising.rbegin(), rising.rend());
     CHECK(nearest_code(falling, 0.012) == 1);
     CHECK_THROWS_AS(nearest_code({}, 0.0), std::invalid_argument);
+}
+
+TEST_CASE("interpolation is linear between samples and clamped at the ends")
+{
+    std::cout << "test_receiver: interpolation\n";
+    const std::vector<double> time{0.0, 1.0, 3.0};
+    const std::vector<double> value{2.0, 4.0, 0.0};
+    CHECK(interpolate(time, value, 0.5) == Approx(3.0));
+    CHECK(interpolate(time, value, 2.0) == Approx(2.0));
+    CHECK(interpolate(time, value, -1.0) == 2.0);
+    CHECK(interpolate(time, value, 9.0) == 0.0);
+    // A sample's own time gives the sample exactly
+    const std::vector<double> uneven{0.1, 0.7, 0.3};
+    CHECK(interpolate(time, uneven, 0.0) == 0.1);
+    CHECK(interpolate(time, uneven, 1.0) == 0.7);
+    CHECK(interpolate(time, uneven, 3.0) == 0.3);
+    CHECK(interpolate(time, value, 1.5) == sample_at(time, value, 1.5));
+}
+
+TEST_CASE("source current reads i(source) or source#branch")
+{
+    std::cout << "test_receiver: source current\n";
+    RawPlot plot;
+    plot.names = {"time", "i(vdd)", "vss#branch"};
+    plot.real = {{0.0, 1.0}, {-1e-3, -2e-3}, {3e-3, 4e-3}};
+    CHECK(source_current(plot, "vdd") == plot.real[1]);
+    CHECK(source_current(plot, "vss") == plot.real[2]);
+    CHECK_THROWS_AS(source_current(plot, "vref"), std::runtime_error);
+}
+
+TEST_CASE("PRBS7 symbols follow the generator two bits a symbol")
+{
+    std::cout << "test_receiver: PRBS7 symbols\n";
+    const auto symbols = prbs7_symbols(2 * 127);
+    Prbs7 generator(0x7f);
+    for (const int symbol : symbols) {
+        const int msb = generator.next();
+        const int lsb = generator.next();
+        CHECK(symbol == gray_to_level(msb, lsb));
+    }
+    // Two periods of 127 bits make one of 127 symbols
+    for (int k = 0; k < 127; ++k)
+        CHECK(symbols[k] == symbols[k + 127]);
 }

@@ -2,36 +2,23 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "measure/measure.hpp"
 #include "measure/waveform.hpp"
-#include "support/scratch.hpp"
-
-namespace fs = std::filesystem;
+#include "support/cosim.hpp"
 
 namespace {
 
 // The deck's supply
 constexpr double threshold = 0.9;
 
-// Crossings of the threshold, linearly interpolated
+// Crossings of the threshold
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
                               bool rising) {
-    std::vector<double> result;
-    for (size_t i = 1; i < time.size(); ++i) {
-        bool before = value[i - 1] >= threshold;
-        bool after = value[i] >= threshold;
-        if (before != after && after == rising) {
-            double fraction = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
-            result.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
-        }
-    }
-    return result;
+    return ribtx4::testing::threshold_crossings(time, value, threshold, rising);
 }
 
 // A 12-bit counter from its pins, bit 0 first
@@ -84,36 +71,7 @@ TEST_CASE("centre stream of PRBS7 pairs is PRBS7, second bit 64 symbols ahead", 
 
 TEST_CASE("co-simulated receiver data path locks on PRBS7 and counts a planted symbol",
           "[rx_datapath]") {
-    const fs::path root = RIBTX4_ROOT;
-    const fs::path library = root / "build" / "rtl" / "rx_datapath.so";
-    const fs::path deck = root / "tests" / "cases" / "rx_datapath_cosim.sp";
-    INFO("compiled data path " << library.string());
-    REQUIRE(fs::exists(library));
-
-    // Run folder with the Verilated library under the name the deck gives
-    const ribtx4::testing::ScratchFolder scratch("ribtx4_rx_datapath");
-    const fs::path& run = scratch.path();
-    fs::create_symlink(library, run / "rx_datapath.so");
-
-    std::cout << "rx_datapath: running ngspice on " << deck.string() << " in " << run.string()
-              << std::endl;
-    const int status = ribtx4::testing::run_ngspice(scratch, deck, "", "ngspice.log");
-    INFO("ngspice log " << (run / "ngspice.log").string());
-    REQUIRE(status == 0);
-
-    // Any ngspice error voids the run
-    std::ifstream log(run / "ngspice.log");
-    std::vector<std::string> error_lines;
-    for (std::string line; std::getline(log, line);)
-        if (line.find("rror") != std::string::npos)
-            error_lines.push_back(line);
-    INFO("first error: " << (error_lines.empty() ? std::string("none") : error_lines.front()));
-    REQUIRE(error_lines.empty());
-
-    std::cout << "rx_datapath: reading the raw file" << std::endl;
-    const auto plots = ribtx4::read_raw((run / "rx_datapath_cosim.raw").string());
-    REQUIRE(plots.size() == 1);
-    const auto& plot = plots.front();
+    const auto plot = ribtx4::testing::run_cosimulation(RIBTX4_ROOT, "rx_datapath.so", "rx_datapath_cosim.sp", "rx_datapath");
     const auto& time = plot.vector("time");
     const auto clock_falls = crossings(time, plot.vector("v(rck250)"), false);
     const auto reset_rises = crossings(time, plot.vector("v(rst_n)"), true);

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "measure/measure.hpp"
+#include "measure/trace.hpp"
 #include "measure/waveform.hpp"
 
 namespace ribtx4 {
@@ -24,26 +25,6 @@ constexpr double analysis_start_s = 10e-9;
 constexpr int max_latency_bits = 80;
 constexpr double clock_start_s = 1e-9;
 constexpr int phases_per_ui = 50;
-
-const std::vector<double>& current_of(const RawPlot& plot, const std::string& source)
-{
-    if (plot.has("i(" + source + ")"))
-        return plot.vector("i(" + source + ")");
-    return plot.vector(source + "#branch");
-}
-
-// Linear interpolation on increasing time
-double interpolate(const std::vector<double>& time, const std::vector<double>& value, double t)
-{
-    const auto after = std::lower_bound(time.begin(), time.end(), t);
-    if (after == time.begin())
-        return value.front();
-    if (after == time.end())
-        return value.back();
-    const std::size_t index = after - time.begin();
-    const double share = (t - time[index - 1]) / (time[index] - time[index - 1]);
-    return value[index - 1] + share * (value[index] - value[index - 1]);
-}
 
 // Levels sliced at the mid-points of the trained static levels
 int slice(double volts, const std::array<double, 4>& levels)
@@ -165,7 +146,7 @@ LaneFigures analyse_lane(Simulator& simulator, const Corner& corner, const std::
     // Supply energy of serializer, predrivers and output stage through their package pins
     // ngspice's source current flows into its + terminal.
     const double stop = first + symbols * ui;
-    std::vector<double> serializer(current_of(plot, "vser")), driver(current_of(plot, "vdrv"));
+    std::vector<double> serializer(source_current(plot, "vser")), driver(source_current(plot, "vdrv"));
     for (auto& current : serializer)
         current = -current;
     for (auto& current : driver)

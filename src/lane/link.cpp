@@ -15,6 +15,7 @@
 #include "lane/training.hpp"
 #include "measure/measure.hpp"
 #include "measure/receiver.hpp"
+#include "measure/trace.hpp"
 #include "measure/waveform.hpp"
 #include "model/analog.hpp"
 #include "model/model.hpp"
@@ -56,45 +57,12 @@ constexpr double pipeline_allowance_s = 16e-9;
 constexpr const char* kind_names[3] = {"lower", "centre", "upper"};
 constexpr const char* phase_names[receiver_phase_count] = {"0", "90", "180", "270"};
 
-// Linear interpolation on increasing time, clamped at the ends
-double interpolate(const std::vector<double>& time, const std::vector<double>& value, double t)
-{
-    const auto after = std::lower_bound(time.begin(), time.end(), t);
-    if (after == time.begin())
-        return value.front();
-    if (after == time.end())
-        return value.back();
-    const std::size_t index = after - time.begin();
-    const double share = (t - time[index - 1]) / (time[index] - time[index - 1]);
-    return value[index - 1] + share * (value[index] - value[index - 1]);
-}
-
 std::string format(double value, int digits = 4)
 {
     std::ostringstream text;
     text.precision(digits);
     text << value;
     return text.str();
-}
-
-// PRBS7 symbols from the data path's seed, level indices in the order sent
-std::vector<int> prbs_symbols(int count)
-{
-    Prbs7 generator(0x7f);
-    std::vector<int> symbols(count);
-    for (auto& symbol : symbols) {
-        const int msb = generator.next();
-        const int lsb = generator.next();
-        symbol = gray_to_level(msb, lsb);
-    }
-    return symbols;
-}
-
-const std::vector<double>& current_of(const RawPlot& plot, const std::string& source)
-{
-    if (plot.has("i(" + source + ")"))
-        return plot.vector("i(" + source + ")");
-    return plot.vector(source + "#branch");
 }
 
 // Value of a counter at the end of the run, its bits LSB first
@@ -209,7 +177,7 @@ ReceiverTables characterise_receiver(Simulator& simulator)
 FarEnd model_far_end(const model::BlockFigures& figures, const Codes& codes, double launch_s, int symbols)
 {
     FarEnd far_end;
-    far_end.levels = prbs_symbols(symbols);
+    far_end.levels = prbs7_symbols(symbols);
     std::vector<int> sent(reset_symbols, 0);
     sent.insert(sent.end(), far_end.levels.begin(), far_end.levels.end());
     const model::Waveform wave = model::far_waveform(figures, codes.msb, codes.lsb, sent);
@@ -405,7 +373,7 @@ LinkFigures analyse_link(Simulator& simulator, const Corner& corner, const Recei
     // Symbols at the instants
     // The run's own slicing at the picked thresholds is aligned with PRBS7, and the model's
     // timing must put the same symbols there.
-    const std::vector<int> period = prbs_symbols(127);
+    const std::vector<int> period = prbs7_symbols(127);
     std::vector<int> decided(instants.size());
     for (std::size_t i = 0; i < instants.size(); ++i)
         for (int kind = 0; kind < 3; ++kind)
@@ -501,7 +469,7 @@ LinkFigures analyse_link(Simulator& simulator, const Corner& corner, const Recei
     // Energy over the compared window
     const double bits = 2 * (time.back() - first_count) / ui;
     const auto energy = [&](const char* source) {
-        std::vector<double> current(current_of(plot, source));
+        std::vector<double> current(source_current(plot, source));
         for (auto& value : current)
             value = -value;
         return energy_pj_per_bit(time, current, vdd, first_count, time.back(), bits);

@@ -1,5 +1,6 @@
 // Lane measurements
 #include "measure/measure.hpp"
+#include "measure/trace.hpp"
 #include "measure/waveform.hpp"
 
 #include <algorithm>
@@ -34,20 +35,6 @@ void check_window(const std::vector<double>& time, double start, double stop, co
     if (!std::isfinite(start) || !std::isfinite(stop) || start < time.front() || stop > time.back()) {
         throw std::invalid_argument(std::string(what) + ": window lies outside the waveform");
     }
-}
-
-// Interpolate without checks; the caller has validated the waveform
-double interpolate(const std::vector<double>& time, const std::vector<double>& value, double t) {
-    if (t <= time.front()) {
-        return value.front();
-    }
-    if (t >= time.back()) {
-        return value.back();
-    }
-    const auto upper = static_cast<std::size_t>(std::upper_bound(time.begin(), time.end(), t) - time.begin());
-    const std::size_t lower = upper - 1;
-    const double fraction = (t - time[lower]) / (time[upper] - time[lower]);
-    return value[lower] + fraction * (value[upper] - value[lower]);
 }
 
 // Integrate the piecewise-linear waveform exactly between a and b

@@ -8,6 +8,8 @@
 #include <stdexcept>
 #include <string>
 
+#include "measure/trace.hpp"
+
 namespace ribtx4 {
 
 namespace {
@@ -24,19 +26,6 @@ void check_samples(const std::vector<double>& samples, const std::vector<int>& l
         if (!std::isfinite(samples[i]))
             throw std::invalid_argument(std::string(what) + ": sample " + std::to_string(i) + " is not finite");
     }
-}
-
-// Linear interpolation on a waveform already checked
-double interpolate(const std::vector<double>& time, const std::vector<double>& value, double t)
-{
-    const auto upper = std::upper_bound(time.begin(), time.end(), t);
-    if (upper == time.begin())
-        return value.front();
-    if (upper == time.end())
-        return value.back();
-    const std::size_t index = upper - time.begin();
-    const double share = (t - time[index - 1]) / (time[index] - time[index - 1]);
-    return value[index - 1] + share * (value[index] - value[index - 1]);
 }
 
 }  // namespace
