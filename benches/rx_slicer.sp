@@ -251,8 +251,8 @@ let clocks_valid = failures eq 0
 
 * Searches
 * A job bisects the differential input of one kind at one trim code. Anchors at codes 0, 16,
-* 32, 48 and 63 search +-400 mV about the kind's target in 12 steps, so a slicer whose
-* threshold pair is crossed still finds them. The other codes search +-8 mV about the line
+* 32, 48 and 63 search +-600 mV about the kind's target in 13 steps, so a slicer whose
+* threshold pair is crossed still finds them at the far end of its trim. The other codes search +-8 mV about the line
 * through their anchors in 6 steps, and again over +-64 mV in 9 steps if that ends at an edge,
 * because the outer kinds' thresholds bend between anchors at the slow corners.
 * Every search ends at 0.25 mV or finer, and one that ends at the edge of its last range gives
@@ -295,9 +295,9 @@ while stage lt 3
         let wanted = (kind eq 1) and (code eq 32)
       end
       if (stage eq 0) and anchor and wanted
-        let job_low[job] = target[kind] - 400m
-        let job_high[job] = target[kind] + 400m
-        let job_steps[job] = 12
+        let job_low[job] = target[kind] - 600m
+        let job_high[job] = target[kind] + 600m
+        let job_steps[job] = 13
         let job_stage[job] = 0
       end
       if (stage eq 1) and (anchor eq 0) and wanted

@@ -59,16 +59,13 @@ xdecap vdd_rx vss_rx rx_decap
 * Wire loads
 * Estimated for a row of twelve slicers about 300 um long beside the demux, at 0.15 fF/um
 * of metal 3 with its fringe. The pad lines' few ohms of series resistance are left out,
-* because they are small against the 50 ohm halves of the termination.
+* because they are small against the 50 ohm halves of the termination. Each ck spine's wire
+* is inside rx_clkbuf, so it is not counted here again.
 cwire_farp farp vss_rx 60f $ pads to twelve slicers, 400 um
 cwire_farn farn vss_rx 60f $ as cwire_farp
 cwire_tp tp vss_rx 45f $ ladder to eight slicers, 300 um
 cwire_tc tc vss_rx 45f $ ladder to four slicers, 300 um
 cwire_tn tn vss_rx 45f $ as cwire_tp
-cwire_ck0 ck0 vss_rx 25f $ buffer to three slicers and the demux, 170 um
-cwire_ck90 ck90 vss_rx 25f $ buffer to three slicers and the demux, 170 um
-cwire_ck180 ck180 vss_rx 25f $ buffer to three slicers and the demux, 170 um
-cwire_ck270 ck270 vss_rx 25f $ buffer to three slicers and the demux, 170 um
 cwire_q0 q0 vss_rx 10f $ interpolator to its buffer, 70 um
 cwire_q90 q90 vss_rx 10f $ interpolator to its buffer, 70 um
 cwire_q180 q180 vss_rx 10f $ interpolator to its buffer, 70 um

@@ -538,8 +538,8 @@ slicers, and rx_demux takes each slicer's held decision in the middle of its
 hold and brings the 24 decisions of each cycle into rck250 (ck0 divided by
 two). rx_datapath, synthesisable SystemVerilog, decodes them to Gray and bits,
 assembles 32-bit words and checks PRBS7. It is a first cut: every block is a
-schematic with estimated wire loads, and the slicer misses two of its rows at
-the slow corners (Known limits).
+schematic with estimated wire loads, and the link bench runs outside CI
+(Known limits).
 
 .. list-table::
    :header-rows: 1
@@ -602,8 +602,13 @@ hold q for one period; the demux captures each decision 1 ns after its edge.
 
 Thresholds. rx_vref's taps sit at 0.9663, 0.9 and 0.8337 V at tt (Vt = 132.6
 mV differential), the upper slicers take (tp, tn), the lower the same taps
-crossed and the centre (tc, tc). The trim moves each slicer's own threshold,
-so the link sets it at the middle of the received eye, not at the ladder.
+crossed and the centre (tc, tc). The threshold pair is the signal pair's copy,
+so a slicer at code 32 sits on its tap difference to within 4 mV at every
+corner. The trim is sign and magnitude about code 32: binary units on either
+drain, each switched at its gate between the centre tap and vss, so a unit off
+holds no charge from one decision to the next. It moves each slicer's own
+threshold, so the link sets it at the middle of the received eye, not at the
+ladder.
 
 .. list-table::
    :header-rows: 1
@@ -619,10 +624,10 @@ so the link sets it at the middle of the received eye, not at the ladder.
    * - rx_phase largest step (ps)
      - at most 47
      - schematic
-     - 37.1
-     - 40.6
+     - 37.3
      - 40.5
-     - 42.5
+     - 39.4
+     - 42.7
    * - rx_phase reversals
      - 0
      - schematic
@@ -634,47 +639,77 @@ so the link sets it at the middle of the received eye, not at the ladder.
      - 45 to 55
      - schematic
      - 50.9 to 51.7
-     - 51.3 to 53.1
-     - 49.4 to 50.7
-     - 51.0 to 51.5
+     - 51.1 to 52.8
+     - 49.7 to 50.9
+     - 50.6 to 51.2
+   * - rx_phase and clock buffers' power (mW)
+     - printed
+     - schematic
+     - 3.62
+     - 3.36
+     - 3.05
+     - 3.92
    * - Slicer trim reach from code 32 (mV)
      - at least 50
      - schematic
-     - 134.2
-     - no figure
-     - 111.7
-     - 145.3
+     - 181.5
+     - 166.8
+     - 66.8
+     - 192.2
+   * - Slicer trim step at code 32, centre (mV)
+     - printed
+     - schematic
+     - 11.1
+     - 9.7
+     - 4.8
+     - 13.0
    * - Slicer wrong 5 mV decisions
      - 0
      - schematic
      - 0
-     - no figure
-     - 2
+     - 0
+     - 0
      - 0
    * - Slicer offset at code 32, nominal (mV)
      - printed
      - schematic
-     - -7.3
-     - no figure
-     - -4.6
-     - -1.3
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
+   * - Outer slicers at code 32 (mV)
+     - printed
+     - schematic
+     - -+135.8
+     - -+135.5
+     - -+136.0
+     - -136.4, +136.3
+   * - Slicer decision from 5 mV (ps)
+     - printed
+     - schematic
+     - 462
+     - 560
+     - 569
+     - 358
    * - Sampling instant after bench p0 at phase code 0 (ps)
      - printed
      - schematic
-     - 1,382
-     - no figure
-     - -350
-     - 1,093
+     - 1,354
+     - 1,703
+     - 1,631
+     - 1,081
 
 The block figures come from single-bench runs of rx_phase and rx_slicer
 (``signoff sim``, schematic) on this revision's decks, the same decks that CI
-runs. At ss_hot the slicer bench gives no figure:
-its search for the lower slicer's threshold at code 46 ends at its edge. The
-offset at code 32 spreads with a sigma of 4.83 mV over 16 mismatch samples at
-tt (row rx_slicer_offset_sigma, at most 6). The sampling instant at ss_cold
-is negative: the search found the ck0 edge before the p0 edge it starts from,
-which was not looked into. rx_phase with its four clock buffers draws 4.24 mW
-at tt, against a plan of about 2.5.
+runs. The offset at code 32 spreads with a sigma of 4.70 mV over 16 mismatch
+samples at tt (row rx_slicer_offset_sigma, at most 6). The nominal offset is
+that of the bisection's last step, 0.25 mV. The trim's step is coarsest at
+code 32 and shrinks with the code, and it follows the pairs' overdrive, so
+it is 4.8 mV at ss_cold and 13.0 mV at ff_cold: the link's picks leave a
+threshold at most half a step from its eye's middle. rx_phase with its four
+clock buffers draws 3.62 mW at tt, against a plan of about 2.5: 2.39 mW in the
+interpolator and 1.24 mW in the buffers, whose output stages were cut to 0.6
+of their first size (4.24 mW before) for the receiver's energy.
 
 
 Comparison with the SiGe original
@@ -1230,13 +1265,10 @@ Known limits
   from the logic's balanced clock tree.
 - The logic bench's listed misses (signoff/pending) train without a flag but
   not within half a code of their table's best pair.
-- The receiver slice is a first cut of schematics. Its slicer misses
-  rx_slicer_decisions at ss_cold, where the outer slicers' trims cannot reach
-  the ladder's thresholds because the threshold pair's gain is 1.2 to 1.5 times
-  the signal pair's, and its bench gives no figure at ss_hot, where the lower
-  slicer's trim steps 19 mV at code 48. A slicer decides from 5 mV in about
-  0.6 ns at ss_cold against the plan's 0.5 and spends 250 to 440 fJ a decision
-  against 50, and rx_phase with its buffers draws 4.2 mW against 2.5.
+- The receiver slice is a first cut of schematics. A slicer decides from 5 mV
+  in 0.57 ns at ss_cold against the plan's 0.5, its trim step at code 32 runs
+  from 4.8 mV at ss_cold to 13.0 mV at ff_cold, coarser than its offset sigma
+  warrants, and rx_phase with its buffers draws 3.6 mW against 2.5.
 - The link bench, which judges rx_prbs, rx_prbs_bits, rx_margin and
   rx_energy, runs outside CI (make link-corners), so those rows stay in
   signoff/pending.

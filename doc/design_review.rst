@@ -398,12 +398,13 @@ Logic-bench cases are named as the bench ``logic`` prints them
        DC decks), picks each slicer's trim and the phase code from its own
        level steps and serializer windows, and measures the sampling
        instant end to end in the rx_slicer bench (bench phase, rx_phase,
-       rx_clkbuf and the slicer's aperture). The slicer's reach is 111.7 to
-       145.3 mV from code 32 where the bench gives a figure.
+       rx_clkbuf and the slicer's aperture). The slicer's threshold pair is
+       the signal pair's copy, so its code 32 sits on the ladder's taps, and
+       its reach is 66.8 to 192.2 mV from code 32 over the corners.
      - Bench link (make link-corners, outside CI) with rows rx_prbs,
        rx_prbs_bits and rx_margin; bench rx_slicer with rows
-       rx_slicer_trim_reach and rx_slicer_decisions (both in
-       signoff/pending at the slow corners).
+       rx_slicer_trim_reach and rx_slicer_decisions at every corner, and
+       the planted fault slicer_threshold_crossed.
    * - G5
      - Decoupling sized for one edge's charge resonates with the package near
        500 MHz.

@@ -893,21 +893,56 @@ Slicer thresholds that depend on the clocking
   clocked at 500 MHz, as the link uses them, and the cause is not yet removed.
 
 Threshold pair stronger than the signal pair
-  The threshold pair has the signal pair's W/L at four times its area (L 0.72
-  against 0.36), so its gain differs: the lower slicer sits at -178 mV at code
-  32 for taps 133 mV apart at tt, and at ss_cold codes 63 and 0 reach only
+  The threshold pair had the signal pair's W/L at four times its area (L 0.72
+  against 0.36), so its gain differed: the lower slicer sat at -178 mV at code
+  32 for taps 133 mV apart at tt, and at ss_cold codes 63 and 0 reached only
   -157.7 and +169.6 mV against -+132 mV, so the outer slicers' nearest codes
-  are rails and two 5 mV decisions go wrong (row rx_slicer_decisions, bench
-  rx_slicer at ss_cold). Not yet fixed: the threshold pair wants the signal
-  pair's length, or the ladder's taps scaled to the pair's gain.
+  were rails and two 5 mV decisions went wrong. The threshold pair is now the
+  signal pair's copy (W 8, L 0.5), so the sides balance where the pins equal
+  the taps: at code 32 the outer slicers sit at -+135.6 to 136.4 mV for taps
+  132.6 mV apart at every corner (bench rx_slicer, schematic).
 
-Trim step at the slicer's upper code bits
-  At ss_hot the lower slicer's threshold steps 19 mV from code 47 to 48 and
-  its threshold at code 46 lies outside +-64 mV of the line through its
-  anchors, so the bench's search ends at its edge and the run gives no figure.
-  A likely cause, not yet isolated, is that the trim devices' gates sit on the
-  threshold inputs, whose voltages differ by Vt on the outer slicers, so the
-  two halves of the sign-magnitude trim do not match there. Not yet fixed.
+Trim units that kept charge between decisions
+  Source-switched trim units leave a node between device and switch floating
+  while off, and it keeps charge from the decisions before. Two forms were
+  run. Units of two stacked devices behind a sign switch and a bit switch
+  jumped 13 mV from code 31 to 32 on the upper slicer at tt, where the
+  floating nodes change from one side to the other. Stacked units behind one
+  decoded switch a side gave a trim reach of 36.9 mV at ss_hot and 32.4 at
+  ss_cold, with code 0 at -36 mV in the bench against -60 mV in a slow-ramp
+  deck at ss_hot, so the threshold depended on the decisions before it. The
+  earlier 19 mV step at code 48 at ss_hot is likely the same cause. The units
+  are now switched at the gate (the centre tap or vss) with their sources on
+  the pairs' sources, so a unit off holds no charge.
+
+Trim units gated from the slicer's own taps
+  Gate-switched units that took thp on both sides matched their halves but
+  gave the lower slicer (thp = tn) a reach of about 5 mV at ss_cold and the
+  upper one steps of up to 8 mV at tt, and the centre slicer's reach was 29 mV
+  at ss_cold with units at L 0.5. Every slicer's units now take the centre tap
+  through the new pin trim_tap, at L 0.25, which gives 67 mV at ss_cold.
+
+Sampling instant a period early
+  The slicer bench printed -350 ps for the sampling instant at ss_cold (and
+  -283 ps at ss_hot), because it searched the ck0 edge from 6 ns, before the
+  p0 edge at 6.5 ns, and at the slow corners found the ck0 edge of the p0 edge
+  before. It searches from the p0 edge found: 1,661.5 ps at ss_cold and
+  1,728 ps at ss_hot.
+
+Receiver energy over its row
+  The first whole link run at tt drew 2.07 pJ/bit in the receiver against
+  rx_energy's 2 (bench link, schematic): rx_phase and its four clock buffers
+  drew 4.24 mW, and rx_lane counted each ck spine's 25 fF of wire on top of
+  the 15 fF inside rx_clkbuf. The buffers' stages are 0.6 of their first size,
+  with edges of about 70 ps beside the 500 ps UI, and the spines are counted
+  once, which brings rx_phase and the buffers to 3.62 mW at tt (bench
+  rx_phase) with the steps and duty within their limits.
+
+Slicer fault that stopped the bench
+  With the wider trim, the crossed threshold pair put the outer slicers'
+  anchors at codes 0 and 63 outside the bench's +-400 mV search, so the bench
+  failed without a figure, which signoff cannot count as a catch. The anchors
+  search +-600 mV in 13 steps, and the fault gives 2 wrong decisions at tt.
 
 Slicer bench past its time-out
   Bisecting all 64 codes of three kinds with rx_phase in every transient ran

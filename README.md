@@ -104,17 +104,22 @@ The receiver's block benches run in CI at every corner (schematic); the link ben
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| rx_phase largest step between codes (ps) | at most 47 | 37.1 | 40.6 | 40.5 | 42.5 |
+| rx_phase largest step between codes (ps) | at most 47 | 37.3 | 40.5 | 39.4 | 42.7 |
 | rx_phase reversals | 0 | 0 | 0 | 0 | 0 |
-| Slicer trim reach from code 32 (mV) | at least 50 | 134.2 | no figure | 111.7 | 145.3 |
-| Slicer wrong 5 mV decisions | 0 | 0 | no figure | 2 | 0 |
-| Slicer offset sigma, 16 samples (mV) | at most 6 | 4.83 | | | |
+| Slicer trim reach from code 32 (mV) | at least 50 | 181.5 | 166.8 | 66.8 | 192.2 |
+| Slicer wrong 5 mV decisions | 0 | 0 | 0 | 0 | 0 |
+| Slicer offset sigma, 16 samples (mV) | at most 6 | 4.70 | | | |
 
-The figures come from single-bench runs of rx_phase and rx_slicer (`signoff sim` of `signoff/ribtx4.toml`, schematic) on this revision's decks and cells, 16 samples at tt for the sigma; CI runs the same decks, and its run of this revision gave the same figures. The slicer's offset at code 32 on nominal devices is -7.3 mV at tt, -4.6 at ss_cold and -1.3 at ff_cold, and its sampling instant at phase code 0 lies 1,382 ps after the bench's p0 edge at tt. rx_phase with its four clock buffers draws 4.24 mW at tt (bench rx_phase), against the plan's 2.5.
+The figures come from single-bench runs of rx_phase and rx_slicer (`signoff sim` of `signoff/ribtx4.toml`, schematic) on this revision's decks and cells, 16 samples at tt for the sigma; CI runs the same decks. The slicer's threshold pair is the signal pair's copy, so at code 32 the outer slicers sit at ±135.5 to 136.4 mV for the ladder's 132.6 mV at every corner and the centre slicer's nominal offset is within the bisection's 0.25 mV. Its trim step at code 32 is 4.8 mV at ss_cold and 13.0 mV at ff_cold, coarse beside the offset's sigma, and its sampling instant at phase code 0 lies 1,354 ps after the bench's p0 edge at tt (1,631 to 1,703 ps at the slow corners). rx_phase with its four clock buffers draws 3.62 mW at tt (bench rx_phase), against the plan's 2.5. The planted fault with the slicer's threshold pair crossed gave 2 wrong decisions at tt on a patched copy (`signoff sim`, schematic); CI runs it at every corner.
 
-The slicer misses rx_slicer_decisions at ss_cold: its outer slicers' nearest codes are rails, because the threshold pair's gain is 1.2 to 1.5 times the signal pair's and the trim cannot bring the threshold back to the ladder's ±132 mV. At ss_hot the bench gives no figure, because the search for the lower slicer's threshold at code 46 ends at the edge of its ±64 mV range, where the trim steps 19 mV. Both stand in `signoff/pending` with the design failures that explain them.
+The link bench's runs (`signoff sim` of `link/link.toml`, schematic receiver, extracted output stage) are recorded here, met and missed; its rows stay in `signoff/pending` because CI does not run it.
 
-No whole run of the link bench has ended yet. Its transmitter part, run at tt and ss_hot with rx_term in place, trained the logic to codes 12, 12 and 15 at both (the 100 Ω bench gives 20, 20 and 15 at ss_hot), and at tt the program picked phase code 35 and trims 49, 30, 10, 50, 29, 7, 52, 34, 13, 51, 30 and 10 from the link's own level steps. A run of `benches/link.sp` by itself at tt, on an earlier state of the receiver's cells, with phase code 2 and every trim at 32, locked and counted 0 errors in 240 bits, under the 254 that rx_prbs_bits needs, which set the bench's stop at 120 ns; its receiver drew 7.85 mW (1.96 pJ/bit) and its eyes at the receiver's pads were 90.6 to 97.5 mV high and 0.777 to 0.825 UI wide (schematic receiver, extracted output stage). These are not the bench's figures, and the rows stay in `signoff/pending`. The planted fault with the slicer's threshold pair crossed gave 2 wrong decisions at tt on a patched copy; it is not in the CI configuration while rx_slicer_decisions fails without it (`signoff/pending`, fault-rx-slicer).
+| Link run | Corner | rx_bit_errors | rx_bits_compared | rx_margin_mv | rx_energy_pj_per_bit | energy_pj_per_bit (stretch) |
+|---|---|---|---|---|---|---|
+| Limit | | 0 | at least 254 | at least 20 | at most 2, tt | at most 6, tt |
+| First slicer and clock buffers (commit "README: CI time of the receiver's revision") | tt | 0 | 304 | 33.2 | 2.07 | 6.87 |
+
+The first run picked phase code 35 and trims 49, 30, 10, 50, 29, 7, 52, 34, 13, 51, 30 and 10 at tt, its eye at the receiver's pads was 94.4 mV high and 0.802 UI wide, and it cost 5,037 CPU s, 2,970 of them in the 120 ns transistor link (6.19 CPU s a compared bit). It missed rx_energy: rx_phase and its clock buffers drew 4.24 mW, and rx_lane counted each ck spine's wire twice. A run on the slicer of this revision with the first clock buffers was stopped after its characterisation at the four corners, to run the revision's own cells.
 
 
 ## Using it
@@ -261,7 +266,7 @@ The link bench is a third mode of the same program (`build/bin/ribtx4 link`, con
 
 The lane, window, step, level, comparator and serializer decks use ngspice's KLU solver (`.option klu`), where a comparison at tt and ss_cold gave the same figures within a small fraction of their margins, and the level sweep and the lane hold every node to ground through 1 TΩ (`.option rshunt`) so that each point converges (see the design failures, Lane program). No deck uses device bypass, which gave the lane a false operating point at ff_cold.
 
-Four planted faults are run by signoff, each a patch in tests/faults applied to a copy, whose logic, layout and extraction are built again where the patch touches them. The fifth, the slicer's, is built and listed in `signoff/pending` until its row passes without it:
+Five planted faults are run by signoff, each a patch in tests/faults applied to a copy, whose logic, layout and extraction are built again where the patch touches them:
 
 | Fault | Patch | Must fail |
 |---|---|---|
