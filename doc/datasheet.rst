@@ -711,6 +711,58 @@ clock buffers draws 3.62 mW at tt, against a plan of about 2.5: 2.39 mW in the
 interpolator and 1.24 mW in the buffers, whose output stages were cut to 0.6
 of their first size (4.24 mW before) for the receiver's energy.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 10 10 10 10
+
+   * - Link figure (bench link)
+     - Limit
+     - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Receiver bit errors in 304 bits
+     - 0
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest slicer margin (mV)
+     - at least 20
+     - schematic
+     - 30.9
+     - 24.4
+     - 41.5
+     - 30.7
+   * - Receiver energy (pJ/bit)
+     - at most 2 at tt
+     - schematic
+     - 1.63
+     - 1.54
+     - 1.39
+     - 1.71
+   * - Link energy (pJ/bit)
+     - at most 6 at tt, stretch
+     - schematic
+     - 6.43
+     - 5.62
+     - 5.55
+     - 7.39
+   * - Eye at the receiver's pads (mV, UI)
+     - printed
+     - schematic
+     - 93.2, 0.796
+     - 82.9, 0.737
+     - 92.8, 0.816
+     - 94.1, 0.826
+
+The link figures come from runs of bench link (``signoff sim`` of
+link/link.toml, the bench of make link-corners) on this revision, schematic
+receiver with the output stage extracted. The link runs outside CI, so its
+rows stay in signoff/pending.
+
 
 Comparison with the SiGe original
 ---------------------------------
@@ -1271,6 +1323,8 @@ Known limits
   warrants, and rx_phase with its buffers draws 3.6 mW against 2.5.
 - The link bench, which judges rx_prbs, rx_prbs_bits, rx_margin and
   rx_energy, runs outside CI (make link-corners), so those rows stay in
-  signoff/pending.
+  signoff/pending, though its runs on this revision meet them. It costs
+  about 50 CPU minutes of transistor link a corner besides its
+  characterisation. The link's energy misses the stretch row link_energy.
 - rx_datapath has passed lint, synthesis without latches and its co-simulation,
   but has not been through the flow, so nothing has timed it at 250 MHz.

@@ -423,9 +423,10 @@ Logic-bench cases are named as the bench ``logic`` prints them
    * - G7
      - The link bench's CPU time is not in the budget.
      - moderate
-     - The link bench costs about 28 CPU s a simulated ns (120 ns a corner)
-       besides its characterisation, so it runs outside CI as make
-       link-corners, and its rows stay in signoff/pending until it fits.
+     - The link bench costs about 29 to 37 CPU s a simulated ns (120 ns a
+       corner, 7.3 to 9.1 CPU s a compared bit) besides its characterisation,
+       so it runs outside CI as make link-corners, and its rows stay in
+       signoff/pending until it fits.
        CI's time with the receiver's block benches is recorded against the
        30-minute aim in the README.
      - CI's recorded time; bench link's link_cpu_seconds_per_bit.

@@ -2,6 +2,9 @@
 # Takes the variables data (rx_eye.dat of bench link: the folded far end in its first block,
 # each slicer's threshold at its code in the second), out and label.
 if (!exists("label")) label = ""
+# Long labels break before the bench's name, so the title fits the width.
+cut = strstrt(label, ", bench")
+if (cut > 0) label = label[1:cut] . "\n" . label[cut + 2:]
 set terminal pngcairo size 640,400 font ",10" noenhanced
 set output out
 set title label

@@ -76,19 +76,19 @@ The lane compares 288 to 290 bits at each corner. That count shows no low error 
 
 | Bench | Runs | Wall time of one run (s) |
 |---|---|---|
-| lane | 4 corners | 977 to 1,185 |
-| train | 4 corners, 8 samples, 4 iref runs | 202 to 720 |
-| comparator | 4 corners, 16 samples at tt, 8 at each of ss_cold and ff_cold | 56 to 143 |
-| serializer | 4 corners | 168 to 236 |
-| wake | 4 corners | 56 to 66 |
+| lane | 4 corners | 1,304 to 1,480 |
+| train | 4 corners, 8 samples, 4 iref runs | 512 to 1,728 |
+| comparator | 4 corners, 16 samples at tt, 8 at each of ss_cold and ff_cold | 58 to 254 |
+| serializer | 4 corners | 289 to 384 |
+| wake | 4 corners | 63 to 69 |
 | driver | 4 corners | in `signoff/tx_driver.toml` |
-| flow | once | 669 |
-| logic | once | 17 |
-| rx_slicer | 4 corners, 16 samples at tt | about 690 at tt in a single-bench run (10 CPU minutes) |
-| rx_phase | 4 corners | 391 to 495 CPU s in single-bench runs |
-| link | outside CI (`make link-corners`) | characterisation 30 to 40 minutes, then 120 ns at about 28 CPU s a ns |
+| flow | once | 911 |
+| logic | once | 21 |
+| rx_slicer | 4 corners, 16 samples at tt | 770 to 1,486 a corner, 197 to 267 a sample |
+| rx_phase | 4 corners | 295 to 374 |
+| link | outside CI (`make link-corners`) | 5,479 to 7,415 CPU s a corner, 3,482 to 4,387 of them in the 120 ns link |
 
-These times are the run folders' file times of the CI run of this revision (commit "Slicer fault kept out of the configuration") for the transmitter's benches, which gave the same figures as the run of the table above, and single-bench runs for the receiver's. That CI run passed in 3,405 s (56.7 minutes) on 8 cores, over the 30-minute aim and the 38.3 minutes of the previous revision: the receiver's block benches started 34 minutes into it, behind the transmitter's. The previous revision's run took 2,299 s (38.3 minutes) on 8 cores, over the 30-minute aim. The link is not in CI: at about 28 CPU s a simulated ns (the lane's deck costs 7.2), its 120 ns and its characterisation take about an hour and a quarter a corner, so CI cannot pay for it with cuts; the receiver's 1,790 MOSFETs (demux 580, interpolator 333) and its slicer table are where a cut would come from.
+These times are the run folders' file times of the CI run of this revision (commit "Receiver clock buffers at 0.6 of their size"). That run shared the 8 cores with four link runs for its first 70 minutes, so every bench took longer than on an idle machine (the previous revision's lane took 977 to 1,185 s), and the whole run took 6,911 s (115 minutes), against the 30-minute aim. Its faults took 2,046 s after the benches, most of it the slicer's planted fault, which runs rx_slicer at four corners on a patched copy. It ended SIGNOFF OPEN on `signoff/ribtx4.toml` (43 of 47 spec items, the four link rows in `signoff/pending`, faults 4 of 4) and SIGNOFF PASS on `signoff/tx_driver.toml`. The link is not in CI: a corner costs about an hour of CPU, and the receiver's 1,714 MOSFETs (12 slicers of 111, demux 580, interpolator 333) and the slicer table in its characterisation are where a cut would come from.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
@@ -110,7 +110,7 @@ The receiver's block benches run in CI at every corner (schematic); the link ben
 | Slicer wrong 5 mV decisions | 0 | 0 | 0 | 0 | 0 |
 | Slicer offset sigma, 16 samples (mV) | at most 6 | 4.70 | | | |
 
-The figures come from single-bench runs of rx_phase and rx_slicer (`signoff sim` of `signoff/ribtx4.toml`, schematic) on this revision's decks and cells, 16 samples at tt for the sigma; CI runs the same decks. The slicer's threshold pair is the signal pair's copy, so at code 32 the outer slicers sit at ±135.5 to 136.4 mV for the ladder's 132.6 mV at every corner and the centre slicer's nominal offset is within the bisection's 0.25 mV. Its trim step at code 32 is 4.8 mV at ss_cold and 13.0 mV at ff_cold, coarse beside the offset's sigma, and its sampling instant at phase code 0 lies 1,354 ps after the bench's p0 edge at tt (1,631 to 1,703 ps at the slow corners). rx_phase with its four clock buffers draws 3.62 mW at tt (bench rx_phase), against the plan's 2.5. The planted fault with the slicer's threshold pair crossed gave 2 wrong decisions at tt on a patched copy (`signoff sim`, schematic); CI runs it at every corner.
+The figures come from single-bench runs of rx_phase and rx_slicer (`signoff sim` of `signoff/ribtx4.toml`, schematic) on this revision's decks and cells, 16 samples at tt for the sigma, and CI's run of this revision gave the same figures. The slicer's threshold pair is the signal pair's copy, so at code 32 the outer slicers sit at ±135.5 to 136.4 mV for the ladder's 132.6 mV at every corner and the centre slicer's nominal offset is within the bisection's 0.25 mV. Its trim step at code 32 is 4.8 mV at ss_cold and 13.0 mV at ff_cold, coarse beside the offset's sigma, and its sampling instant at phase code 0 lies 1,354 ps after the bench's p0 edge at tt (1,631 to 1,703 ps at the slow corners). rx_phase with its four clock buffers draws 3.62 mW at tt (bench rx_phase), against the plan's 2.5. The planted fault with the slicer's threshold pair crossed gave 2 wrong decisions at tt on a patched copy (`signoff sim`, schematic); CI runs it at every corner.
 
 The link bench's runs (`signoff sim` of `link/link.toml`, schematic receiver, extracted output stage) are recorded here, met and missed; its rows stay in `signoff/pending` because CI does not run it.
 
@@ -118,9 +118,18 @@ The link bench's runs (`signoff sim` of `link/link.toml`, schematic receiver, ex
 |---|---|---|---|---|---|---|
 | Limit | | 0 | at least 254 | at least 20 | at most 2, tt | at most 6, tt |
 | First slicer and clock buffers (commit "README: CI time of the receiver's revision") | tt | 0 | 304 | 33.2 | 2.07 | 6.87 |
+| This revision | tt | 0 | 304 | 30.9 | 1.63 | 6.43 |
+| This revision | ss_hot | 0 | 304 | 24.4 | 1.54 | 5.62 |
+| This revision | ss_cold | 0 | 304 | 41.5 | 1.39 | 5.55 |
+| This revision | ff_cold | 0 | 304 | 30.7 | 1.71 | 7.39 |
 
-The first run picked phase code 35 and trims 49, 30, 10, 50, 29, 7, 52, 34, 13, 51, 30 and 10 at tt, its eye at the receiver's pads was 94.4 mV high and 0.802 UI wide, and it cost 5,037 CPU s, 2,970 of them in the 120 ns transistor link (6.19 CPU s a compared bit). It missed rx_energy: rx_phase and its clock buffers drew 4.24 mW, and rx_lane counted each ck spine's wire twice. A run on the slicer of this revision with the first clock buffers was stopped after its characterisation at the four corners, to run the revision's own cells.
+The first run picked phase code 35 and trims 49, 30, 10, 50, 29, 7, 52, 34, 13, 51, 30 and 10 at tt, its eye at the receiver's pads was 94.4 mV high and 0.802 UI wide, and it cost 5,037 CPU s, 2,970 of them in the 120 ns transistor link (6.19 CPU s a compared bit). It missed rx_energy: rx_phase and its clock buffers drew 4.24 mW, and rx_lane counted each ck spine's wire twice. A run on the new slicer with the first clock buffers was stopped after its characterisation at the four corners, to run this revision's cells.
 
+This revision's runs went at tt alone and at the other three corners together, while CI ran on the same 8 cores. With the slicer's threshold pair a copy of the signal pair, every trim the link picked lies within four codes of 32 (30 to 36), and the phase codes were 36 (tt), 31 (ss_hot and ss_cold) and 24 (ff_cold). Every corner locked and compared 304 bits with no error, the smallest margin is 24.4 mV at ss_hot, and the receiver's energy at tt is 1.63 pJ/bit. The link's energy, 6.43 pJ/bit at tt, misses the stretch row link_energy (6). The eyes at the receiver's pads are 93.2 mV and 0.796 UI at tt, 82.9 mV and 0.737 UI at ss_hot, 92.8 mV and 0.816 UI at ss_cold and 94.1 mV and 0.826 UI at ff_cold. A corner cost 5,479 to 7,415 CPU s, 3,482 to 4,387 of them in the transistor link (7.3 to 9.1 CPU s a compared bit), on the loaded machine.
+
+![Receiver eye at tt](doc/rx_eye_tt.png)
+
+The receiver eye (`make rx-plot`) is the far end at the receiver's pads at tt, folded at the slicers' ck instants, with the twelve slicers' thresholds at their picked codes, from this revision's run at tt.
 
 ## Using it
 
