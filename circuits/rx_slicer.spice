@@ -41,7 +41,7 @@ xtrim2 drain_p drain_n trim_tap trim2 trim5 negative source vdd vss rx_slicer_tr
 xtrim1 drain_p drain_n trim_tap trim1 trim5 negative source vdd vss rx_slicer_trim_bit units=2 driver=1 $ 2 units
 xtrim0 drain_p drain_n trim_tap trim0 trim5 negative source vdd vss rx_slicer_trim_bit units=1 driver=1 $ 1 unit
 xtrim_unit drain_p unit_gate source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the fixed unit on side p, on below code 32
-xtrim_unit_driver trim5 unit_gate trim_tap vss rx_slicer_gate_driver w=1
+xtrim_unit_driver trim5 unit_gate trim_tap vss rx_slicer_gate_driver w=1 $ one unit's gate, as bit 0's driver
 xdummy drain_n vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the fixed unit's copy on side n, never on, so both drains carry the same junctions
 
 * Output latch
