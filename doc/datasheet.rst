@@ -123,7 +123,7 @@ tx_lane
      - comparator decision to tx_logic
    * - iref
      - in
-     - reference current into the output stage's bias, 96 µA R(tt, 27 °C)/R(corner, temperature) ±10 % (see Reference current)
+     - reference current into the output stage's bias, 96 µA R(tt, 27 °C)/R(corner, temperature) ±10 % on nominal devices (see Reference current)
    * - ref_top, ref_bot
      - in
      - ladder references, 1.025 and 0.775 V from a buffer of about 50 Ω, setting the 500 mVppd outer swing at the near-end pads and tc at 0.9 V
@@ -154,10 +154,12 @@ termination's own size (``benches/bench_iref.spice``). 96 µA rather than
 so the untrimmed swing still rises at ff_cold and falls at ss_hot. With the
 reference at 90 and 110 % of its value the training must end without a flag
 and hold the ratio and the far-end swing (rows training_flags_iref, rlm_iref
-and far_swing_iref, bench train at ss_hot and ff_cold). In the CI run of the
-Performance table it trained to codes 27 (ss_hot, 90 %) down to 2 (ff_cold,
-110 %), so ff_cold at 110 % sits two codes from the rail, one closer than the
-three that the plan aims for.
+and far_swing_iref, bench train at ss_hot and ff_cold). This window is shown
+on nominal devices. With mismatch, a reference 10 % low at ss_hot can leave
+the outer level short of its tap at code 31, and training then ends in
+range_error. In the CI run of the Performance table it trained to codes 27
+(ss_hot, 90 %) down to 2 (ff_cold, 110 %), so ff_cold at 110 % sits two codes
+from the rail, one closer than the three that the plan aims for.
 
 The ladder references ref_top and ref_bot set the trimmed swing directly: an
 error of 1 % in their difference moves the near-end outer swing by 1 %, and an
@@ -243,6 +245,13 @@ they are applied with the enable and trained rises 25 word clocks later, 28
 word clocks from link_en in all; otherwise the lane trains fully. link_en low
 before TRAINED returns to OFF and clears the valid bit, so half-trained codes
 are never woken.
+
+A wake applies the codes of the last full training without comparing the
+levels again. The far-end swing with held codes follows the die temperature,
+because the far end's resistor does not follow the reference current, and
+codes trained at -50 °C or at 27 °C and held at 125 °C leave it below
+450 mVppd. After the die temperature has moved from that of the training,
+reset the lane so that it trains again.
 
 The held codes and the valid bit are one 22-bit SECDED word, checked on every
 word-clock step in TRAINED and IDLE. A single upset, such as a single-event
@@ -349,7 +358,7 @@ Verilated logic on the model (model), and the logic's timing the routed block
      - 86.3
      - 92.6
      - 92.0
-   * - Far-end eye width (UI)
+   * - Far-end eye width, open at some threshold (UI)
      - extracted
      - 0.35
      - 0.783
@@ -496,8 +505,9 @@ The lane compares 288 to 290 bits at each corner, which shows no low error
 rate: ngspice's devices are silent in a transient. The model's error rate is
 an estimate, with 1 mV rms noise at the slicer and 2 ps rms random jitter
 assumed. Its bathtub at tt, with the three slicers at their levels of the best
-phase, opens 0.58 UI at 1e-12, where the eye width, which lets each eye keep
-its own mid-point, is 0.78 UI.
+phase, opens 0.58 UI at 1e-12. The eye width of 0.78 UI is the phase range
+over which some threshold still separates each eye's two symbol groups, so a
+slicer at one fixed threshold sees a narrower eye.
 
 Plots
 ~~~~~
@@ -923,7 +933,7 @@ clamp such as the original's switching helper. The bench runs at ss_cold
      - 111.6
      - 28.4
      - 126.4
-   * - Far-end eye width (UI)
+   * - Far-end eye width, open at some threshold (UI)
      - 0.84
      - 0.48
      - 0.12
@@ -1152,7 +1162,7 @@ compare_open runs at tt, with code 16 on both bridges.
      - 20.4
      - 10.4
      - 13.3
-   * - Far-end eye width (UI)
+   * - Far-end eye width, open at some threshold (UI)
      - 0.84
      - 0.74
      - 0.75
@@ -1299,9 +1309,16 @@ Known limits
 - No ESD protection is built: the pads carry no diodes and no rail clamp, and
   no HBM target is set. The comparator's input switches have their wells on
   vdd, not on the pads.
-- The reference current must follow the termination's resistor within ±10 %
-  (Reference current), and the ladder references must hold their difference
+- The reference current must follow the termination's resistor within ±10 % on
+  nominal devices (Reference current). With mismatch, a reference 10 % low at
+  ss_hot can leave the outer level short of its tap at code 31, and training
+  then ends in range_error. The ladder references must hold their difference
   within ±1 %. With a constant reference current the window is not held.
+- A wake applies the codes of the last full training without comparing the
+  levels again. Codes trained at -50 °C or at 27 °C and held at 125 °C leave
+  the far-end swing below 450 mVppd, because the far end's resistor does not
+  follow the reference current, so reset the lane after the die temperature
+  has moved from that of the training (Idle and wake).
 - The trips of the level trim are whole codes, so the LSB code can end one
   code from the best pair, about 2.2 % of level-mismatch ratio (design
   failures, Training).

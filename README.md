@@ -16,7 +16,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
                                                         padp/padn (200 fF) --> 15 cm flex + connector --> 200 fF, 100 ohm
 
  tx_decap: 1 nF on vdd_ser/vss_ser, 200 pF on vdd_drv/vss_drv and on vdd_aux/vss_aux, 200 pF across the domains
- iref: 96 uA R(tt, 27 C)/R(corner, temperature), +-10 %
+ iref: 96 uA R(tt, 27 C)/R(corner, temperature), +-10 % on nominal devices
 ```
 
 The receiver slice (rx_lane) takes the far-end pads in place of the bench's 100 Ω in the link bench:
@@ -36,7 +36,7 @@ Every figure below comes from one whole run of `.ci/run` in a fresh clone with a
 |---|---|---|---|---|---|
 | PRBS7 bit errors (bits compared) | 0 (at least 254) | 0 (288) | 0 (288) | 0 (288) | 0 (290) |
 | Far-end eye height, smallest of three (mV) | at least 45 at ss | 90.7 | 86.3 | 92.6 | 92.0 |
-| Far-end eye width, smallest of three (UI) | at least 0.35 at ss | 0.783 | 0.747 | 0.822 | 0.813 |
+| Far-end eye width, open at some threshold (UI) | at least 0.35 at ss | 0.783 | 0.747 | 0.822 | 0.813 |
 | Model's eye height and its error (model) | within 20 % | 94.0, 3.7 % | 91.3, 5.9 % | 97.5, 5.3 % | 92.2, 0.2 % |
 | Model's eye width and its error (model) | within 20 % | 0.802, 2.5 % | 0.753, 0.8 % | 0.827, 0.6 % | 0.831, 2.3 % |
 | Common mode while toggling, lowest symbol (V) | at least 0.84 | 0.888 | 0.888 | 0.895 | 0.890 |
@@ -186,7 +186,7 @@ Training runs in this order. The comparator trim is found by successive approxim
 
 Where a pair's trips lie beyond a rail, the comparator trim is moved by 8 steps for that tap, which pulls the two states' trips toward each other and still cancels in the mean, and the pair runs again (at most four pulls). Trips still beyond a rail after a pull raise range_error, or swap_error when the two states stay more than 12 codes apart (a dead swap). The trim time-out is 1,715 word clocks (trim_timeout): the training count with every trial at its maximum, 1,559 word clocks after calibration at W = 10, plus 10 %.
 
-The trained codes and the valid bit are held as a 22-bit SECDED word (16 data bits and 6 check bits), checked on every word-clock step in TRAINED and IDLE. A single upset is corrected in place on the second step after it, so a flipped bit can reach the trim outputs for at most 4 CK250 cycles, and traffic goes on. A double upset clears the valid bit in IDLE, so the next wake trains fully, and starts a full training in TRAINED. The valid bit is set only on entering TRAINED and cleared on reset and on every entry to SETTLE, and link_en falling before TRAINED returns to OFF, so half-trained codes are never woken. A wake with valid codes applies them with the enable and asserts trained after WAIT_WAKE word clocks; otherwise it trains fully.
+The trained codes and the valid bit are held as a 22-bit SECDED word (16 data bits and 6 check bits), checked on every word-clock step in TRAINED and IDLE. A single upset is corrected in place on the second step after it, so a flipped bit can reach the trim outputs for at most 4 CK250 cycles, and traffic goes on. A double upset clears the valid bit in IDLE, so the next wake trains fully, and starts a full training in TRAINED. The valid bit is set only on entering TRAINED and cleared on reset and on every entry to SETTLE, and link_en falling before TRAINED returns to OFF, so half-trained codes are never woken. A wake with valid codes applies them with the enable and asserts trained after WAIT_WAKE word clocks; otherwise it trains fully. A wake applies the codes of the last full training without comparing the levels again. The far-end swing with held codes follows the die temperature, because the far end's resistor does not follow the reference current, and codes trained at -50 °C or at 27 °C and held at 125 °C leave it below 450 mVppd. After the die temperature has moved from that of the training, reset the lane so that it trains again.
 
 ## Logic flow
 
@@ -246,7 +246,7 @@ Every deck that holds the output stage or the serializer takes its reference cur
 | Figure | Source | Definition |
 |---|---|---|
 | bit_errors, bits_compared | transistors, extracted output stage | bits that differ from PRBS7 after the found latency, and the bits compared |
-| eye_height_mv, eye_width_ui | transistors, extracted output stage | smallest of the three far-end eyes at the best phase, by the known symbols, and the phase range around it where that eye stays open, running into the neighbouring symbols |
+| eye_height_mv, eye_width_ui | transistors, extracted output stage | smallest of the three far-end eyes at the best phase, by the known symbols, and the phase range around it over which some threshold still separates that eye's two symbol groups, so a slicer at one fixed threshold sees a narrower eye |
 | vcm_min_v, vcm_max_v | transistors, extracted output stage | near-end common mode (padp + padn)/2 averaged over each symbol |
 | energy_pj_per_bit | transistors, extracted output stage | supply energy of latch muxes, 4:1 muxes, clock buffers, predrivers and output stage over the analysis window, per bit, drawn through the package pins |
 | supply_ripple_mv | transistors, extracted output stage | largest deviation of a domain's local supply (vdd - vss inside the package) from its mean over the analysis window, over the serializer's, the output stage's and the comparator's domains |
