@@ -660,11 +660,11 @@ ladder.
      - 3.05
      - 3.92
    * - Slicer trim reach from code 32 (mV)
-     - at least 50
+     - at least 100
      - schematic
      - 181.5
      - 166.8
-     - 66.8
+     - 66.8 (missed)
      - 192.2
    * - Slicer trim step at code 32, centre (mV)
      - printed
@@ -1335,7 +1335,8 @@ Known limits
 - The logic bench's listed misses (signoff/pending) train without a flag but
   not within half a code of their table's best pair.
 - The receiver slice is a first cut of schematics. A slicer decides from 5 mV
-  in 0.57 ns at ss_cold against the plan's 0.5, its trim step at code 32 runs
+  in 0.57 ns at ss_cold against the plan's 0.5, its trim reaches 66.8 mV at
+  ss_cold against the specification's 100 mV, its trim step at code 32 runs
   from 4.8 mV at ss_cold to 13.0 mV at ff_cold, coarser than its offset sigma
   warrants, and rx_phase with its buffers draws 3.6 mW against 2.5.
 - The link bench, which judges rx_prbs, rx_prbs_bits, rx_margin and

@@ -106,11 +106,11 @@ The receiver's block benches run in CI at every corner (schematic); the link ben
 |---|---|---|---|---|---|
 | rx_phase largest step between codes (ps) | at most 47 | 37.3 | 40.5 | 39.4 | 42.7 |
 | rx_phase reversals | 0 | 0 | 0 | 0 | 0 |
-| Slicer trim reach from code 32 (mV) | at least 50 | 181.5 | 166.8 | 66.8 | 192.2 |
+| Slicer trim reach from code 32 (mV) | at least 100 | 181.5 | 166.8 | 66.8 (missed) | 192.2 |
 | Slicer wrong 5 mV decisions | 0 | 0 | 0 | 0 | 0 |
 | Slicer offset sigma, 16 samples (mV) | at most 6 | 4.70 | | | |
 
-The figures come from single-bench runs of rx_phase and rx_slicer (`signoff sim` of `signoff/ribtx4.toml`, schematic) on this revision's decks and cells, 16 samples at tt for the sigma, and CI's run of this revision gave the same figures. The slicer's threshold pair is the signal pair's copy, so at code 32 the outer slicers sit at ±135.5 to 136.4 mV for the ladder's 132.6 mV at every corner and the centre slicer's nominal offset is within the bisection's 0.25 mV. Its trim step at code 32 is 4.8 mV at ss_cold and 13.0 mV at ff_cold, coarse beside the offset's sigma, and its sampling instant at phase code 0 lies 1,354 ps after the bench's p0 edge at tt (1,631 to 1,703 ps at the slow corners). rx_phase with its four clock buffers draws 3.62 mW at tt (bench rx_phase), against the plan's 2.5. The planted fault with the slicer's threshold pair crossed gave 2 wrong decisions at tt on a patched copy (`signoff sim`, schematic); CI runs it at every corner.
+The figures come from single-bench runs of rx_phase and rx_slicer (`signoff sim` of `signoff/ribtx4.toml`, schematic) on this revision's decks and cells, 16 samples at tt for the sigma, and CI's run of this revision gave the same figures. The slicer's threshold pair is the signal pair's copy, so at code 32 the outer slicers sit at ±135.5 to 136.4 mV for the ladder's 132.6 mV at every corner and the centre slicer's nominal offset is within the bisection's 0.25 mV. Its trim reaches 66.8 mV at ss_cold against the specification's 100 mV, so rx_slicer_trim_reach stands in `signoff/pending`. Its trim step at code 32 is 4.8 mV at ss_cold and 13.0 mV at ff_cold, coarse beside the offset's sigma, and its sampling instant at phase code 0 lies 1,354 ps after the bench's p0 edge at tt (1,631 to 1,703 ps at the slow corners). rx_phase with its four clock buffers draws 3.62 mW at tt (bench rx_phase), against the plan's 2.5. The planted fault with the slicer's threshold pair crossed gave 2 wrong decisions at tt on a patched copy (`signoff sim`, schematic); CI runs it at every corner.
 
 The link bench's runs (`signoff sim` of `link/link.toml`, schematic receiver, extracted output stage) are recorded here, met and missed; its rows stay in `signoff/pending` because CI does not run it.
 
